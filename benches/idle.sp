@@ -1,0 +1,121 @@
+idle: supply current of each block while the ring idles
+* ---------------------------------------------------------------------------
+* idle.sp  supply current of each block while the ring idles
+* ---------------------------------------------------------------------------
+
+.include spice/trim_array.sp
+.include spice/bias.sp
+.include spice/ring.sp
+
+* ---------------------------------------------------------------------------
+* Supply and block ammeters
+* ---------------------------------------------------------------------------
+
+vdd        vdd 0 {vdd}
+vamp_bias   vdd vdd_bias   0
+vamp_ring   vdd vdd_ring   0
+vamp_por    vdd vdd_por    0
+vamp_driver vdd vdd_driver 0
+
+* ---------------------------------------------------------------------------
+* Pins at code 128 / 128 through 10 kOhm
+* ---------------------------------------------------------------------------
+
+vhigh high 0 {vdd}
+rp0 ptat0 0 10k
+rp1 ptat1 0 10k
+rp2 ptat2 0 10k
+rp3 ptat3 0 10k
+rp4 ptat4 0 10k
+rp5 ptat5 0 10k
+rp6 ptat6 0 10k
+rp7 ptat7 high 10k
+rc0 ctat0 0 10k
+rc1 ctat1 0 10k
+rc2 ctat2 0 10k
+rc3 ctat3 0 10k
+rc4 ctat4 0 10k
+rc5 ctat5 0 10k
+rc6 ctat6 0 10k
+rc7 ctat7 high 10k
+
+* ---------------------------------------------------------------------------
+* Blocks as in the top level
+* ---------------------------------------------------------------------------
+
+xbias vdd_bias 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd_bias por_b cn vbp vbn bias
+xring   vdd_ring   0 cn vbp vbn por_b token1 ring
+xpor    vdd_por    0 vbp por_b por
+xdriver vdd_driver 0 vbp token1 tick driver
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+
+ccn     cn     0 40f
+cvbp    vbp    0 40f
+cvbn    vbn    0 20f
+cpor_b  por_b  0 20f
+ctoken1 token1 0 5f
+ctick   tick   0 10f
+cpin    tick   0 50f
+
+* ---------------------------------------------------------------------------
+* Operating point with the token in stage 1
+* ---------------------------------------------------------------------------
+
+* Every node carries 50 fF and steps are limited to 1 us, because Newton
+* diverges at a hand-off without both.
+.option cshunt=50f gmin=1e-15
+
+* seeds of the reference loop
+.nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
+.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
+.nodeset v(xbias.xref.c)=0.05
+
+.ic v(por_b)=0
+
+.control
+save v(vdd) i(vamp_bias) i(vamp_ring) i(vamp_por) i(vamp_driver) v(por_b) v(xring.xstage1.sense)
+
+* Stage 1 is stopped before its trip, because a hand-off inside the window
+* would add the switching charge to the idle current.
+stop when v(xring.xstage1.sense) < 0.9
+tran 10u 1m 0 1u
+delete all
+
+* ---------------------------------------------------------------------------
+* Averages over the last 0.5 ms, from 0.1 ms at the earliest
+* ---------------------------------------------------------------------------
+
+let tend = time[length(time) - 1]
+let tstart = tend - 0.5m
+if tstart < 0.1m
+  let tstart = 0.1m
+end
+meas tran ibias   avg i(vamp_bias)   from=$&tstart to=$&tend
+meas tran iring   avg i(vamp_ring)   from=$&tstart to=$&tend
+meas tran ipor    avg i(vamp_por)    from=$&tstart to=$&tend
+meas tran idriver avg i(vamp_driver) from=$&tstart to=$&tend
+meas tran tpor when v(por_b)=0.55 rise=1
+let idd_bias_na   = ibias * 1e9
+let idd_ring_na   = iring * 1e9
+let idd_por_na    = ipor * 1e9
+let idd_driver_na = idriver * 1e9
+let idd_total_na  = idd_bias_na + idd_ring_na + idd_por_na + idd_driver_na
+let window_start_ms = tstart * 1e3
+let window_end_ms   = tend * 1e3
+let por_release_ms  = tpor * 1e3
+echo "idd_bias_na = $&idd_bias_na"
+echo "idd_ring_na = $&idd_ring_na"
+echo "idd_por_na = $&idd_por_na"
+echo "idd_driver_na = $&idd_driver_na"
+echo "idd_total_na = $&idd_total_na"
+echo "window_start_ms = $&window_start_ms"
+echo "window_end_ms = $&window_end_ms"
+echo "por_release_ms = $&por_release_ms"
+rusage all
+.endc
+
+.end

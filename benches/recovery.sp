@@ -1,0 +1,211 @@
+recovery: ring back to one token from zero and from two tokens
+* ---------------------------------------------------------------------------
+* recovery.sp  ring back to one token from zero and from two tokens
+* ---------------------------------------------------------------------------
+
+.include spice/trim_array.sp
+.include spice/bias.sp
+.include spice/ring.sp
+.include spice/spantick.sp
+
+* ---------------------------------------------------------------------------
+* Supply, pins at code 128 / 128 through 10 kOhm, load
+* ---------------------------------------------------------------------------
+
+vdd   vdd 0 {vdd}
+vhigh high 0 {vdd}
+rp0 ptat0 0 10k
+rp1 ptat1 0 10k
+rp2 ptat2 0 10k
+rp3 ptat3 0 10k
+rp4 ptat4 0 10k
+rp5 ptat5 0 10k
+rp6 ptat6 0 10k
+rp7 ptat7 high 10k
+rc0 ctat0 0 10k
+rc1 ctat1 0 10k
+rc2 ctat2 0 10k
+rc3 ctat3 0 10k
+rc4 ctat4 0 10k
+rc5 ctat5 0 10k
+rc6 ctat6 0 10k
+rc7 ctat7 high 10k
+xtop  vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick spantick
+ctick tick 0 50f
+
+* ---------------------------------------------------------------------------
+* Operating point
+* ---------------------------------------------------------------------------
+* Same gmin and reference seeds as benches/ring_start.inc, without its por_b
+* hold, so the por sits in its own released state and only the no-token
+* detector can set stage 1. Every node carries 50 fF and abstol is 10 fA,
+* because with 20 fF or the default abstol the run stops with "timestep too
+* small" at the first hand-offs. With the default gmin of 1e-12 the
+* operating point fails and the transient operating point that replaces it
+* starts from power-on.
+
+.option cshunt=50f gmin=1e-15 abstol=1e-14
+.nodeset v(xtop.xbias.gn)=0.15 v(xtop.xbias.gnc)=0.28 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}
+.nodeset v(xtop.xbias.vglp)={vdd - 0.2} v(xtop.xbias.vglc)={vdd - 0.25}
+.nodeset v(xtop.xbias.xref.c)=0.05
+
+* token latches, stages 1 and 5 set by one and five
+.param one=0 five=0
+.ic v(xtop.token1)={vdd * one}          v(xtop.xring.tokenb1)={vdd * (1 - one)}
+.ic v(xtop.xring.token2)=0              v(xtop.xring.tokenb2)={vdd}
+.ic v(xtop.xring.token3)=0              v(xtop.xring.tokenb3)={vdd}
+.ic v(xtop.xring.token4)=0              v(xtop.xring.tokenb4)={vdd}
+.ic v(xtop.xring.token5)={vdd * five}   v(xtop.xring.tokenb5)={vdd * (1 - five)}
+.ic v(xtop.xring.token6)=0              v(xtop.xring.tokenb6)={vdd}
+.ic v(xtop.xring.token7)=0              v(xtop.xring.tokenb7)={vdd}
+.ic v(xtop.xring.token8)=0              v(xtop.xring.tokenb8)={vdd}
+.ic v(xtop.xring.token9)=0              v(xtop.xring.tokenb9)={vdd}
+
+* Every load capacitor is held empty and the detector is held at "occupied",
+* the state just after a token was lost or doubled. A charging stage has no
+* DC solution of its own, and a free detector would set stage 1 in the
+* operating point, which hides its delay.
+.ic v(xtop.xring.xstage1.q)=0 v(xtop.xring.xstage2.q)=0 v(xtop.xring.xstage3.q)=0
+.ic v(xtop.xring.xstage4.q)=0 v(xtop.xring.xstage5.q)=0 v(xtop.xring.xstage6.q)=0
+.ic v(xtop.xring.xstage7.q)=0 v(xtop.xring.xstage8.q)=0 v(xtop.xring.xstage9.q)=0
+.ic v(xtop.xring.occupied)={vdd} v(xtop.xring.start)=0 v(xtop.xring.startb)={vdd}
+
+* ---------------------------------------------------------------------------
+* Zero tokens, then two tokens
+* ---------------------------------------------------------------------------
+* A token count of 0 always counts as a fault. A count of 2 or more counts
+* only when it lasts longer than half a stage, so the overlap of a normal
+* make-before-break hand-off, which lasts above 100 us with the starved
+* gates, is not taken for a second token.
+
+.control
+save v(vdd) v(tick) v(xtop.por_b) v(xtop.xring.occupied) v(xtop.xring.startb)
++ v(xtop.xring.xstage1.steerb) v(xtop.xring.xstage1.q) v(xtop.xring.xstage5.q)
++ v(xtop.token1) v(xtop.xring.token5)
++ v(xtop.xring.tokenb1) v(xtop.xring.tokenb2) v(xtop.xring.tokenb3)
++ v(xtop.xring.tokenb4) v(xtop.xring.tokenb5) v(xtop.xring.tokenb6)
++ v(xtop.xring.tokenb7) v(xtop.xring.tokenb8) v(xtop.xring.tokenb9)
+
+foreach tokens 0 2
+
+* zero: restored token, end of stage 1, one whole period
+* two: end of stage 1, surviving token, end of its stage 1
+  delete all
+  if $tokens = 0
+    stop when v(tick) > 0.6
+  else
+    stop when v(tick) < 0.6
+  end
+  tran 10u 40m 0 1u
+  delete all
+  if $tokens = 0
+    stop when v(tick) < 0.6
+    resume
+  end
+  delete all
+  stop when v(tick) > 0.6
+  resume
+  delete all
+  stop when v(tick) < 0.6
+  resume
+  rusage time
+
+* state at t = 0
+  let half = v(vdd)[0] / 2
+  let token1 = v(xtop.token1)[0]
+  let tokenb1 = v(xtop.xring.tokenb1)[0]
+  let token5 = v(xtop.xring.token5)[0]
+  let tokenb5 = v(xtop.xring.tokenb5)[0]
+  let por_b = v(xtop.por_b)[0]
+  let occupied = v(xtop.xring.occupied)[0]
+  let startb = v(xtop.xring.startb)[0]
+  let q1 = v(xtop.xring.xstage1.q)[0]
+  let q5 = v(xtop.xring.xstage5.q)[0]
+  echo "start of run with $tokens tokens: token1 $&token1 tokenb1 $&tokenb1 token5 $&token5 tokenb5 $&tokenb5"
+  echo "start of run with $tokens tokens: por_b $&por_b occupied $&occupied startb $&startb q1 $&q1 q5 $&q5"
+
+* A failed operating point falls back to a transient one from a ramped
+* supply, which ends in the power-on state and not in the state of the .ic
+* lines. Such a run gives no figure.
+  let held = $tokens / 2
+  let faithful = (por_b gt half) * (occupied gt half) * (startb gt half)
+  let faithful = faithful * ((token1 gt half) eq held) * ((tokenb1 gt half) eq (1 - held))
+  let faithful = faithful * ((token5 gt half) eq held) * ((tokenb5 gt half) eq (1 - held))
+  if faithful eq 0
+    echo "start of run with $tokens tokens differs from the .ic state, no figure"
+  end
+
+* Tokens are counted on tokenb, as the no-token detector sees them. At
+* vdd/2 the token output of the old stage falls about 0.6 us before that of
+* the new stage rises, so a count on token reads zero at every hand-off.
+  let count = (v(xtop.xring.tokenb1) lt half) + (v(xtop.xring.tokenb2) lt half)
+  let count = count + (v(xtop.xring.tokenb3) lt half) + (v(xtop.xring.tokenb4) lt half)
+  let count = count + (v(xtop.xring.tokenb5) lt half) + (v(xtop.xring.tokenb6) lt half)
+  let count = count + (v(xtop.xring.tokenb7) lt half) + (v(xtop.xring.tokenb8) lt half)
+  let count = count + (v(xtop.xring.tokenb9) lt half)
+  let times = time
+  let points = length(times)
+
+* period from the zero-token run
+  if $tokens = 0
+    meas tran first when v(tick)=half fall=1
+    meas tran second when v(tick)=half fall=2
+    let period_ms = (second - first) * 1e3
+    set period_ms = "$&period_ms"
+  end
+  let period_ms = $period_ms
+
+* end of the last fault
+  let window = period_ms * 1e-3 / 18
+  let overlap = 0
+  let recovered = 0
+  let begin = -1
+  let index = 0
+  while index < points
+    if count[index] eq 1
+      if begin >= 0
+        if times[index] - begin > overlap
+          let overlap = times[index] - begin
+        end
+      end
+      let begin = -1
+    else
+      if begin < 0
+        let begin = times[index]
+      end
+      if (count[index] eq 0) | (times[index] - begin > window)
+        let recovered = times[index]
+      end
+    end
+    let index = index + 1
+  end
+  let sim_ms = times[points - 1] * 1e3
+  let recovered_ms = recovered * 1e3
+  let overlap_us = overlap * 1e6
+  echo "run with $tokens tokens: $&sim_ms ms simulated, last fault ends at $&recovered_ms ms, longest count other than 1 $&overlap_us us"
+
+  if $tokens = 0
+    meas tran charging when v(xtop.xring.xstage1.steerb)=half fall=1
+    if charging > recovered
+      let recovered = charging
+    end
+    let zero_token_recovery_periods = recovered * 1e3 / period_ms
+    echo "period_ms = $&period_ms"
+    if faithful eq 1
+      echo "zero_token_recovery_periods = $&zero_token_recovery_periods"
+    end
+  else
+    let two_token_recovery_periods = recovered * 1e3 / period_ms
+    if faithful eq 1
+      echo "two_token_recovery_periods = $&two_token_recovery_periods"
+    end
+  end
+
+  alterparam one=1
+  alterparam five=1
+  reset
+end
+.endc
+
+.end

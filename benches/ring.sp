@@ -1,0 +1,73 @@
+ring: whole circuit at the power-on default code
+* ---------------------------------------------------------------------------
+* ring.sp  whole circuit at the power-on default code
+* ---------------------------------------------------------------------------
+
+.include spice/trim_array.sp
+.include spice/bias.sp
+.include spice/ring.sp
+.include spice/spantick.sp
+
+* ---------------------------------------------------------------------------
+* Supply, pins at code 128 / 128 through 10 kOhm, load
+* ---------------------------------------------------------------------------
+
+vdd   vdd 0 {vdd}
+vhigh high 0 {vdd}
+rp0 ptat0 0 10k
+rp1 ptat1 0 10k
+rp2 ptat2 0 10k
+rp3 ptat3 0 10k
+rp4 ptat4 0 10k
+rp5 ptat5 0 10k
+rp6 ptat6 0 10k
+rp7 ptat7 high 10k
+rc0 ctat0 0 10k
+rc1 ctat1 0 10k
+rc2 ctat2 0 10k
+rc3 ctat3 0 10k
+rc4 ctat4 0 10k
+rc5 ctat5 0 10k
+rc6 ctat6 0 10k
+rc7 ctat7 high 10k
+xtop  vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick spantick
+ctick tick 0 50f
+
+.include benches/ring_start.inc
+
+* ---------------------------------------------------------------------------
+* One period, from the end of stage 1 to its next end
+* ---------------------------------------------------------------------------
+
+.control
+save v(tick) v(vdd) v(xtop.cn) i(vdd)
+stop when v(tick) < 0.6
+tran 10u 40m 0 1u
+delete all
+stop when v(tick) > 0.6
+resume
+delete all
+stop when v(tick) < 0.6
+resume
+rusage all
+
+let half = v(vdd)[0] / 2
+set half = "$&half"
+meas tran first  when v(tick)=$half fall=1
+meas tran second when v(tick)=$half fall=2
+meas tran iavg  avg i(vdd) from=first to=second
+meas tran cnmax max v(xtop.cn) from=first to=second
+let period_ms = (second - first) * 1e3
+let stage_ms = period_ms / 9
+let idd_na = -iavg * 1e9
+let bit_vds_mv = (v(vdd)[0] - cnmax) * 1e3
+let sim_ms = time[length(time) - 1] * 1e3
+echo "period_ms = $&period_ms"
+echo "stage_ms = $&stage_ms"
+echo "idd_na = $&idd_na"
+echo "bit_vds_mv = $&bit_vds_mv"
+echo "sim_ms = $&sim_ms"
+.endc
+
+.end

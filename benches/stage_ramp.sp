@@ -1,0 +1,124 @@
+stage_ramp: trip point and hand-off time of a stage
+* ---------------------------------------------------------------------------
+* stage_ramp.sp  trip point and hand-off time of a stage
+* ---------------------------------------------------------------------------
+
+.include spice/trim_array.sp
+.include spice/bias.sp
+
+* ---------------------------------------------------------------------------
+* Supply, pins at code 128 / 128 through 10 kOhm
+* ---------------------------------------------------------------------------
+
+vdd   vdd  0 {vdd}
+vhigh high 0 {vdd}
+rp0 ptat0 0 10k
+rp1 ptat1 0 10k
+rp2 ptat2 0 10k
+rp3 ptat3 0 10k
+rp4 ptat4 0 10k
+rp5 ptat5 0 10k
+rp6 ptat6 0 10k
+rp7 ptat7 high 10k
+rc0 ctat0 0 10k
+rc1 ctat1 0 10k
+rc2 ctat2 0 10k
+rc3 ctat3 0 10k
+rc4 ctat4 0 10k
+rc5 ctat5 0 10k
+rc6 ctat6 0 10k
+rc7 ctat7 high 10k
+
+* ---------------------------------------------------------------------------
+* Bias block and start pulse
+* ---------------------------------------------------------------------------
+
+xbias vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd por_b cn vbp vbn bias
+
+* Both are low for the operating point, which sets stage 1 and clears
+* stage 2, and rise together as the ring's own start would.
+vpor   por_b  0 pwl(0 0 2u 0 3u {vdd})
+vstart startb 0 pwl(0 0 2u 0 3u {vdd})
+
+* ---------------------------------------------------------------------------
+* Stages 1 and 2 as in the ring
+* ---------------------------------------------------------------------------
+
+* The reset of stage 2 from stage 3 is tied inactive.
+xstage1 vdd 0 vbp cn startb tokenb2 vdd    por_b token1 tokenb1 tripb1 stage
+xstage2 vdd 0 vbp cn tripb1 vdd     startb vdd   token2 tokenb2 tripb2 stage
+
+* ---------------------------------------------------------------------------
+* Wire loads as in the top level
+* ---------------------------------------------------------------------------
+
+ccn    cn    0 40f
+cvbp   vbp   0 40f
+cvbn   vbn   0 20f
+cpor_b por_b 0 20f
+
+* ---------------------------------------------------------------------------
+* DC probe stage
+* ---------------------------------------------------------------------------
+
+* A third stage, cleared and with its steering switch open, has its cap node
+* driven by a source through the flattened node name for the DC sweep.
+xprobe vdd 0 vbp vdd vdd vdd 0 vdd token_probe tokenb_probe tripb_probe stage
+vq xprobe.q 0 0
+
+* ---------------------------------------------------------------------------
+* Simulator settings
+* ---------------------------------------------------------------------------
+
+* Every node carries 50 fF, as in the ring runs, without which Newton diverges
+* at the hand-off.
+* Steps are limited to 0.2 us here, because at 1 us Newton can land a stage
+* latch in its other state within one step at the trip (token lost at 27 C).
+.option cshunt=50f gmin=1e-15
+
+* seeds of the reference loop
+.nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
+.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
+.nodeset v(xbias.xref.c)=0.05
+
+.control
+save v(vdd) v(xstage1.q) v(tripb1) v(xstage2.steerb) v(cn)
+
+* ---------------------------------------------------------------------------
+* Ramp of stage 1 to the hand-off, at three temperatures
+* ---------------------------------------------------------------------------
+
+foreach t 0 27 70
+  option temp = $t
+  stop when v(xstage2.steerb) < 0.3
+  tran 10u 4m 0 0.2u
+  delete all
+  let half = v(vdd)[0] / 2
+  meas tran ttrip when v(tripb1)=half fall=1
+  meas tran vtrip find v(xstage1.q) when v(tripb1)=half fall=1
+  meas tran tsteer when v(xstage2.steerb)=half fall=1
+  let vtrip_mv = vtrip * 1e3
+  let thand_us = (tsteer - ttrip) * 1e6
+  let ramp_v_per_ms = vtrip / (ttrip - 3e-6) * 1e-3
+  echo "vtrip_eff_mv_{$t}c = $&vtrip_mv"
+  echo "thand_us_{$t}c = $&thand_us"
+  echo "ramp_v_per_ms_{$t}c = $&ramp_v_per_ms"
+  destroy all
+end
+
+* ---------------------------------------------------------------------------
+* DC trip point at 27 C
+* ---------------------------------------------------------------------------
+
+option temp = 27
+save v(vdd) v(tripb_probe)
+dc vq 0.2 0.6 2m
+let half = v(vdd)[0] / 2
+meas dc vtdc when v(tripb_probe)=half fall=1
+let vtdc_mv = vtdc * 1e3
+echo "vtrip_dc_mv_27c = $&vtdc_mv"
+rusage all
+.endc
+
+.end

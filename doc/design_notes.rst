@@ -1,0 +1,189 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  design failures met and their fixes
+.. ---------------------------------------------------------------------------
+
+======================
+spantick design notes
+======================
+
+1. Reference and CTAT generator
+===============================
+
+1.1 Overlap tunnelling in wide cascodes. The first reference used wide
+cascode devices, and the gate current through their overlap moved the
+reference current by 1.5 % to 3 % from 1.1 V to 1.3 V. Stacked-diode
+cascode bias with 0.15 µm wide devices brought the span to 0.08 % at tt
+(ref_dc, first cut).
+
+1.2 cap_cmim on internal bias nodes. The series resistance of the cap_cmim
+model stopped the reference start-up transient with "timestep too small".
+The reference's decoupling capacitors are MOS capacitors instead.
+
+1.3 Charge kick of long devices at power-up. The gate charge of the 200 µm
+long loop devices pushed cascode source nodes above vdd during a 10 µs
+ramp. MOS capacitors of 2 µm by 2 µm were added at x2, x4, sp8, xbp and nf.
+The ff_hot start-up transient still stopped at node gp after this fix.
+
+1.4 Default gmin. ngspice's default gmin of 1 pS adds picoamperes at every
+junction, the size of an array unit, and stalled the operating point of
+the bias block in a dead state. DC decks of the bias set gmin to 1e-15 and
+seed the loop nodes with .nodeset.
+
+1.5 Gate current of the bit switches. A first trim_bit with a PMOS pass
+switch and long switch devices drew about 1.6 nA of gate current. The pass
+switch is now a short NMOS, and the off pull-up is two stacked minimum
+PMOS.
+
+1.6 Low threshold of long sg13_lv NMOS. A W = 1 µm, L = 10 µm NMOS carries
+0.2 nA at a gate-source voltage of about 20 mV at tt, and a 1 µm long
+device leaks 49 pA at zero gate voltage against 3.5 pA for a 0.13 µm
+device. The vbn output therefore sits at 35 mV at tt and 9 mV at ff_hot and
+is not used by the ring, and long NMOS are never used as off switches.
+
+1.7 Leakage-based start-up rule. The first start-up sense compared a copy
+of the mirror PMOS with a 0.5 µm by 0.13 µm NMOS held off. That NMOS leaks
+0.14 pA at ss_cold, 10.8 pA at tt and 491 pA at ff_hot, so the switch-off
+point moved by a factor of 3,000 over the corners. Start-up ended at a few
+femtoamperes at ss_cold (17.6 ms to settle after a 10 µs ramp, 75.7 ms from
+the zero-current state) and stayed half on at ff_hot (26.8 pA residual).
+The start-up now stays on while the current of the pair's wide side exceeds
+1.5 times that of its diode side. Because gn is the slow node, that ratio is
+2 while the current grows and 1 at the operating point. The reference now
+settles in 0.8 ms to 2.0 ms at every corner and leaves 1.1 pA at ff_hot
+(ref_start, ref_slow, ref_dc).
+
+1.8 Gate coupling of the start-up device. The 15 µm² gate of MSTART pulls
+gnc to -0.7 V for a moment when it switches off. The junctions clamp the
+node and no lasting harm is done, but the spike is still present.
+
+1.9 Tolerances of the reference benches. The default abstol of 1 pA is the
+size of the signal, and the 10 µs ramp stopped with "timestep too small" at
+gp at every corner once the new start-up was in. The start-up decks set
+abstol to 1e-14 with tighter vntol and chgtol. The 100 ms ramp also stopped
+at ss_cold near 0.4 V to 0.7 V of supply, where the 0.15 µm by 270 µm array
+gate device has almost no conductance, and only 1 TΩ shunts on every node
+(rshunt) cured it. They move the R_P voltage by about 1 %, which a relative
+settling time tolerates.
+
+1.10 Wrong DC solutions. Without a seed for the start-up comparison node c,
+ref_dc found a wrong solution at ff_hot (reference span 10.5 %, slopes of
++4.6 %/K). Every deck that solves the bias seeds c. Even so, the carry step
+at tt reads 1.08 % to 1.68 % and the ctat_gen span at tt 0.78 % to 0.90 %
+depending on the seeds, so these two DC figures are not trusted below about
+0.5 %.
+
+1.11 Spread of the CTAT current. ctat_gen gives 0.71 nA at tt, 1.58 nA at
+ss_cold and 0.35 nA at ff_hot at the default code, a ratio of 4.5, far
+beyond the trim range of 76 % to 124 %. Its span over the supply is 0.78 %
+at tt and 12 % at ff_hot against 0.3 %. Both need a change of the
+generator and are listed in signoff/pending.
+
+2. Trim arrays
+==============
+
+2.1 Off leakage of a gate-switched unit. A sg13_lv PMOS unit of a few
+picoamperes with its gate at vdd is nearly as leaky as when on. A 2 µm by
+20 µm unit has an on/off ratio of about 3 at tt, and the best 40 µm² shape
+found, 0.15 µm by 270 µm, reaches about 80 at tt and 6 at ff_hot, while
+0.1 LSB at code 0 over 255 off units needs about 2,550. Two attempts were
+recorded. A higher unit current (6 pA at 27 °C, the diode cut from 46 to 19
+units) took code0_lsb at ff_hot from 124 to 76 LSB and at tt from 10 to
+5.5 LSB. An off thick-oxide source switch on a 128-unit bit, tried in a
+separate deck at ff_hot, cut its off current only from 56.1 pA to 45.8 pA,
+because about 82 % of the off current enters at the drain junction and not
+through the channel. With 510 off units the drain side alone gives about
+63 LSB, so the figure is out of reach with this array and is listed in
+signoff/pending with its best value.
+
+2.2 Settling after a code change. A bit is switched on by connecting its
+gate to the array gate line through a 0.15 µm by 0.5 µm NMOS. With the line
+near 1.1 V the switch has a gate-source voltage near 0.1 V and passes
+picoamperes, and the line itself is fed by a fraction of the reference
+current while the gates of the on bits hold tens of picofarads. After a
+code change the line dropped from 1.13 V to 1.07 V, a newly selected bit's
+gate was still at 1.19 V after 2 ms, and the ring ran at 16 ms instead of
+the 9.8 ms predicted from DC currents at the new code. Ring benches avoid
+this by starting from an operating point that already holds the pin code.
+The design itself is unchanged in this first cut, and the settling time is
+listed in signoff/pending, because trim_seq will load new codes while the
+ring runs and the start-up bench sees the change from the default code.
+
+2.3 Gate current of the on units is about 6 % of their drain current and
+flows into the gate line, so the bit currents depend slightly on the code.
+
+3. Ring
+=======
+
+3.1 Hold switch length. The plan called for a long-channel hold NMOS, but
+a long sg13_lv NMOS leaks more than a short one (note 1.6). The hold switch
+is two stacked minimum NMOS, which leak 0.9 pA at Q = 0.45 V at tt and
+74 pA at ff_hot. 74 pA is about 7 % of I_CH, against 0.5 % in the
+temperature budget, and is open.
+
+3.2 Gate current of logic devices. A W = 1 µm, L = 1 µm NMOS with 1.2 V on
+its gate draws 0.52 nA at tt and 4 nA at ff_hot with 1.3 V, more than the
+0.2 nA/µm² assumed in the budget. Logic devices are minimum size.
+
+3.3 Spread of the DC trip point. The DC trip point of the stacked trip NMOS
+at 2 nA is 0.28 V at tt, 0.41 V at ss_cold and 0.15 V at ff_hot, so the
+ff_hot period at the default code would lie near 5 ms.
+
+3.4 Ring transient stops at a hand-off. Every transient with two or more
+stages stopped with "timestep too small" at a hand-off, at every corner,
+with gear or trapezoidal integration and with every tolerance setting
+tried. A trace of the kit's PSP model, rebuilt from its own source with
+print statements, showed the cause. At the step where a stage trips, Newton
+dithers a regenerating node around the rail and then runs away to hundreds
+of volts, because the model has no voltage limiting. ngspice then cuts the
+step but retries from the diverged values, which OSDI devices read
+directly, and every further retry starts from NaN. The node that ngspice
+names is only the first free node of the matrix. The same source built for
+another CPU passes the two-stage case, so pass or fail rests on rounding.
+Switching off gate tunnelling in a diagnostic copy of the model parameters
+also moved the failure away, and that copy is used for no figure.
+
+The fix is a simulator setting, not a model change. Every whole-circuit and
+multi-stage run sets cshunt to 50 fF (every node gets 50 fF to ground) and
+limits the step to 1 µs. With 20 fF the run still stopped at the second
+1-to-2 hand-off at tt and at ff_hot. With 50 fF the ring bench ran through
+one period at tt, ss_cold and ff_hot. The added capacitance is a coarse,
+pessimistic wire load on every node. It slows the starved gates, so t_HAND
+and the period hold only for this setting, and the trim search calibrates
+the period with the same setting. The stage ramp bench needs a 0.2 µs
+step, because with 1 µs and 20 fF the latch of stage 1 flipped within one
+step at the trip and the token was lost.
+
+3.5 CPU time of a ring period. With the 1 µs step limit a ring period costs
+about 165 s of one core at tt (ring bench, cpu_s_per_period), against 25 s
+in the budget. The limit is listed in signoff/pending. Ring runs stop on
+events (the second end of stage 1) to keep them near one period.
+
+3.6 Hand-off seen on the token outputs. In every one of the 27 hand-offs
+counted at tt (handoff bench, full code), token k falls 0.57 µs to 0.63 µs
+before token k+1 rises through mid-supply, because token k+1 rises through
+a starved pull-up of about 3 nA while token k is pulled down by an
+unstarved NMOS stack as soon as tokenb k+1 falls. On tokenb, which the
+no-token detector and the steering logic read, all 27 hand-offs are
+make-before-break with 6.1 µs to 6.5 µs of overlap, so the token is never
+lost. The row on the token outputs stays unmet and listed, and the latch
+is to be changed so that token k falls later.
+
+3.7 Two-token recovery. From tokens in stages 1 and 5, the ring needs 1.078
+periods at tt to return to one token (limit 1) and 0.992 at ff_hot. Both
+tokens share the charging node, so each stage charges from half of I_CH,
+and the second token needs five double-length stages before stage 9 trips
+and the start pulse clears stages 2 to 8. Clearing stages 3 to 9 on the trip
+of stage 1 as well would bring this case to about 2/9 of a period. It is
+not done yet and the row is listed.
+
+3.8 Options of the whole-circuit runs. With 20 fF on every node the
+hand-off and recovery runs still stopped with "timestep too small" at
+hand-offs, and with 50 fF alone the hand-off run stopped at 12.9 ms. With
+50 fF and abstol of 10 fA every run finished. With the default gmin every
+operating-point method failed, and the transient operating point that
+ngspice falls back to started from power-on and ignored the .ic state.
+
+3.9 Idle current at ff_hot. At ff_hot the ring alone draws 29.6 nA and the
+whole macro 48.6 nA in idle (idle bench), from the leakage of minimum
+devices at 70 °C. The supply row is judged at tt only, but the figure is
+far from the budget and is listed.

@@ -1,0 +1,184 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings of the spantick plan review
+.. ---------------------------------------------------------------------------
+
+=========================
+spantick design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before design work began.
+Each finding was worked by hand from the kit's models, Liberty and rules.
+The table below gives the failing case, its severity, the fix taken into the
+first circuit, and the bench or run that covers it. Bench names refer to
+signoff/spantick.toml, and figures are listed in signoff/pending while they
+are unmet. A row that no bench covers yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot a short hold NMOS pulls Q below the trip point before the
+       next latch has flipped, so the token is lost and tick stops.
+     - serious
+     - Token passed make-before-break (latch k reset by the set output of
+       latch k+1), starved no-token detector sets stage 1.
+     - handoff (27 of 27 hand-offs over three periods, every corner),
+       recovery (zero and two tokens from .ic)
+   * - R2
+     - An all-zero trim word leaves no charging current, and the ring
+       never reaches stage 1 again.
+     - serious
+     - trim_seq keeps the present code below a floor code, and the
+       no-token detector restores a lost token.
+     - recovery covers the detector. The trim_seq half and the
+       whole-circuit run with zero pins are not built (signoff/pending,
+       trim_seq).
+   * - R3
+     - Off trim units leak through a series switch, 0.1 nA to 0.4 nA at
+       ff_hot, which breaks the temperature row.
+     - serious
+     - Each bit is one kit PMOS turned off at its gate, drain straight to
+       the charging node.
+     - ref_dc (code0_lsb at ff_hot, at most 0.1 LSB)
+   * - R4
+     - A plain four-transistor loop moves the reference current 6.8 %
+       from 1.1 V to 1.3 V.
+     - serious
+     - Long-channel loop devices and a cascoded mirror, headroom shown at
+       ss_cold.
+     - ref_dc (ref_span_pct, at most 0.6 %)
+   * - R5
+     - A dead start-up device passes a 10 µs ramp, while a 100 ms ramp
+       can leave the reference at zero current.
+     - serious
+     - Start-up shown from a 10 µs ramp, a 100 ms ramp and the
+       zero-current state, residual bounded at ff_hot.
+     - ref_start, ref_slow, ref_dc (residual_pa), and the fault
+       start_up_disconnected
+   * - R6
+     - With 5 µm² a unit, the major-carry step reaches 3.6 % of the
+       period at three sigma.
+     - serious
+     - LSB at most 1.0 % at the low end, about 40 µm² of gate a unit.
+     - carry (30 mismatch samples, carry_step_pct at most 1.5 %)
+   * - R7
+     - The buffer switches 20 µs to 70 µs after the DC trip point, so a
+       trim built on DC trip points misses by up to 5 %.
+     - serious
+     - I_S of a few nanoamperes in the active stage only, effective trip
+       point and t_HAND taken from a ramp at the ring's slope.
+     - stage_ramp (0 °C, 27 °C, 70 °C), read by the trim search
+   * - R8
+     - Gate tunnelling and latch leakage bring the supply current to
+       8.2 nA to 9.1 nA.
+     - serious
+     - Minimum-area gates at full supply, long stacked latch devices,
+       trim_seq counted from its netlist.
+     - idle (supply current of each block), trim (idd_na)
+   * - R9
+     - The stock flow fills with decap cells that leak about 9 nA and
+       that no simulation sees.
+     - serious
+     - Fill limited to sg13g2_fill cells, no port buffers.
+     - Not covered yet. trim_seq and its flow are not built
+       (signoff/pending).
+   * - R10
+     - 510 unit instances make a ring period cost 46 s to 92 s of CPU,
+       and CI cannot finish in 30 minutes.
+     - serious
+     - One kit device with m = 2^k a bit, codes predicted from DC
+       benches, transients started from their operating point.
+     - ring (cpu_s_per_period, at most 25 s)
+   * - R11
+     - A triode channel gated from vdd - V_SG moves the CTAT current
+       about 60 % over the supply range.
+     - serious
+     - Channel gate driven from ground by stacked diode NMOS.
+     - ref_dc (ctat_span_pct at most 0.3 %, ctat_slope_pct_per_k at every
+       corner)
+   * - R12
+     - The charge of the charging node at a hand-off goes on or to ground
+       depending on a race, and two steering switches on together share
+       C_L.
+     - serious
+     - The trip turns its own steering switch off at once, and the hold
+       switch closes only after the latch is reset.
+     - ring (q_share_ratio)
+   * - R13
+     - Curvature of the CTAT current leaves 2.9 % after a two-point ratio
+       trim.
+     - minor
+     - Curvature budgeted at 1.5 % and shown in ctat_gen's bench.
+     - trim (tempco_pct), ref_dc (slopes)
+   * - R14
+     - Shot noise of I_CH is four times kT/C, and the reference noise is
+       common to all stages.
+     - minor
+     - Jitter budget of 350 ppm, .noise includes arrays and reference.
+     - jitter (rms_ppm, an estimate)
+   * - R15
+     - R_P with its heads takes about 40,000 µm², so the macro is about
+       0.1 mm².
+     - minor
+     - Area reported from the drawn cell.
+     - Not covered yet. The bias layout is not drawn (signoff/pending).
+   * - R16
+     - A 1 µs supply step from 1.1 V to 1.3 V moves one period by about
+       3 %.
+     - minor
+     - Run once outside CI and recorded.
+     - Not run yet (signoff/pending, supply_step).
+   * - R17
+     - Starved gates with minimum off devices leak as much as their
+       starving current at ff_hot and rest mid-rail.
+     - minor
+     - Off devices long or stacked.
+     - handoff and recovery at ff_hot. No DC level check of each gate yet.
+   * - R18
+     - At ff the trip point falls 0.42 %/K, which a CTAT slope of
+       -0.4 %/K cannot cancel at any PTAT code.
+     - minor
+     - CTAT slope required to exceed the trip-point slope by 0.1 %/K.
+     - ref_dc (ctat_slope_pct_per_k) against stage_ramp, every corner
+   * - R19
+     - At ss_cold and 1.1 V only about 0.2 V remains across an array bit
+       at the trip.
+     - minor
+     - No series switch in the output path, the bit's drain-source
+       voltage recorded.
+     - trim (bit_vds_mv, recorded)
+   * - P1
+     - A V_GS across rppd at 1 nA needs about 350 MΩ.
+     - planning
+     - rppd sets only the PTAT current, ctat_gen is MOS only.
+     - ref_dc
+   * - P2
+     - sg13g2 flip-flops leak about 0.5 nA each.
+     - planning
+     - The trim bits are custom low-leakage latches.
+     - idle (idd_bias_na)
+   * - P3
+     - A leaky steering or hold switch subtracts from I_CH.
+     - planning
+     - PMOS steering switch off at vdd, long hold NMOS.
+     - idle, ring
+   * - P4
+     - A plain gate on the slow charging edge draws microamperes for a
+       millisecond.
+     - planning
+     - Every gate on the slow edge is current-starved.
+     - ring (idd_na)
+   * - P5
+     - A second token would run forever.
+     - planning
+     - Setting stage 1 clears stages 2 to 9, por_b seeds the only token.
+     - recovery (two_token_recovery_ms)

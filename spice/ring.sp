@@ -1,0 +1,69 @@
+* ----------------------------------------------------------------------------
+* ring.sp  nine-stage charging ring with token control
+* ----------------------------------------------------------------------------
+
+.subckt ring vdd vss cn vbp vbn por_b token1
+
+* ----------------------------------------------------------------------------
+* Stages
+* ----------------------------------------------------------------------------
+* Stage k is set by the trip of stage k-1 and reset by the token of stage k+1.
+* The start pulse sets stage 1 and clears stages 2 to 8, and stage 9 is
+* cleared by stage 1 itself, so a second token dies within one period.
+
+xstage1 vdd vss vbp cn startb  tokenb2 vdd    por_b token1 tokenb1 tripb1 stage
+xstage2 vdd vss vbp cn tripb1  tokenb3 startb vdd   token2 tokenb2 tripb2 stage
+xstage3 vdd vss vbp cn tripb2  tokenb4 startb vdd   token3 tokenb3 tripb3 stage
+xstage4 vdd vss vbp cn tripb3  tokenb5 startb vdd   token4 tokenb4 tripb4 stage
+xstage5 vdd vss vbp cn tripb4  tokenb6 startb vdd   token5 tokenb5 tripb5 stage
+xstage6 vdd vss vbp cn tripb5  tokenb7 startb vdd   token6 tokenb6 tripb6 stage
+xstage7 vdd vss vbp cn tripb6  tokenb8 startb vdd   token7 tokenb7 tripb7 stage
+xstage8 vdd vss vbp cn tripb7  tokenb9 startb vdd   token8 tokenb8 tripb8 stage
+xstage9 vdd vss vbp cn tripb8  tokenb1 vdd    vdd   token9 tokenb9 tripb9 stage
+
+* ----------------------------------------------------------------------------
+* No-token detector
+* ----------------------------------------------------------------------------
+* occupied = NAND of the nine tokenb outputs. A CMOS gate is used in place of
+* a ratioed NOR because a ratioed pull-up would draw its current for as long
+* as a token exists.
+
+xdetect_supply  detect_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u    $ starving source, about 3 nA
+xdetect_p1 occupied tokenb1 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_p2 occupied tokenb2 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_p3 occupied tokenb3 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_p4 occupied tokenb4 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_p5 occupied tokenb5 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_p6 occupied tokenb6 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_p7 occupied tokenb7 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_p8 occupied tokenb8 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_p9 occupied tokenb9 detect_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xdetect_n1 occupied     tokenb1 detect_stack1 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xdetect_n2 detect_stack1 tokenb2 detect_stack2 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xdetect_n3 detect_stack2 tokenb3 detect_stack3 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xdetect_n4 detect_stack3 tokenb4 detect_stack4 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xdetect_n5 detect_stack4 tokenb5 detect_stack5 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xdetect_n6 detect_stack5 tokenb6 detect_stack6 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xdetect_n7 detect_stack6 tokenb7 detect_stack7 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xdetect_n8 detect_stack7 tokenb8 detect_stack8 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xdetect_n9 detect_stack8 tokenb9 vss           vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+
+* ----------------------------------------------------------------------------
+* Start of stage 1
+* ----------------------------------------------------------------------------
+* start = trip of stage 9, or no token, or power-on reset
+
+xstart_supply start_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u          $ starving source, about 3 nA
+xstart_p1 start tripb9   start_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xstart_p2 start occupied start_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xstart_p3 start por_b    start_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xstart_n1 start        tripb9   start_stack1 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xstart_n2 start_stack1 occupied start_stack2 vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xstart_n3 start_stack2 por_b    vss          vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+
+xstartb_supply startb_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u           $ starving source, about 3 nA
+xstartb_p      startb start startb_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xstartb_na     startb start startb_stack  vss sg13_lv_nmos w=0.15u l=0.13u $ stacked against ff_hot leakage
+xstartb_nb     startb_stack start vss     vss sg13_lv_nmos w=0.15u l=0.13u $ stacked against ff_hot leakage
+
+.ends ring
