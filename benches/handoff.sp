@@ -54,16 +54,19 @@ save v(vdd) v(tick) v(xtop.token1) v(xtop.xring.token2) v(xtop.xring.token3)
 + v(xtop.xring.tokenb1) v(xtop.xring.tokenb2) v(xtop.xring.tokenb3)
 + v(xtop.xring.tokenb4) v(xtop.xring.tokenb5) v(xtop.xring.tokenb6)
 + v(xtop.xring.tokenb7) v(xtop.xring.tokenb8) v(xtop.xring.tokenb9)
-stop when v(tick) < 0.6
+if supply < 1.15
+  option rshunt=1e12
+end
+stop when v(tick) < 0.3
 tran 10u 30m 0 1u
 let round = 1
 while round <= 3
   delete all
-  stop when v(tick) > 0.6
+  stop when v(tick) > 0.8
   resume
   if round < 3
     delete all
-    stop when v(tick) < 0.6
+    stop when v(tick) < 0.3
     resume
   end
   let round = round + 1

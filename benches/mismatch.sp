@@ -54,7 +54,9 @@ xs9 stage_supply 0 vbp qn setb stage_supply stage_supply stage_supply t9 tb9 r9 
 .control
 save i(vcn) v(qn) v(xs1.sense) v(xs2.sense) v(xs3.sense) v(xs4.sense) v(xs5.sense) v(xs6.sense) v(xs7.sense) v(xs8.sense) v(xs9.sense)
 tran 10u 1.5m 0 1u
-let ich = i(vcn)[0]
+* I_CH is read at the end, after the reference start-up has acted on an
+* operating point that may have settled in the zero-current state.
+let ich = i(vcn)[length(time) - 1]
 
 * effective trip point of each stage, where its sense node falls through mid-supply
 meas tran trip1 find v(qn) when v(xs1.sense)=0.6 fall=1

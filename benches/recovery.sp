@@ -46,6 +46,7 @@ ctick tick 0 50f
 * starts from power-on.
 
 .option cshunt=50f gmin=1e-15 abstol=1e-14
+.csparam supply={vdd}
 .nodeset v(xtop.xbias.gn)=0.15 v(xtop.xbias.gnc)=0.28 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}
 .nodeset v(xtop.xbias.vglp)={vdd - 0.2} v(xtop.xbias.vglc)={vdd - 0.25}
 .nodeset v(xtop.xbias.xref.c)=0.05
@@ -87,27 +88,31 @@ save v(vdd) v(tick) v(xtop.por_b) v(xtop.xring.occupied) v(xtop.xring.startb)
 + v(xtop.xring.tokenb4) v(xtop.xring.tokenb5) v(xtop.xring.tokenb6)
 + v(xtop.xring.tokenb7) v(xtop.xring.tokenb8) v(xtop.xring.tokenb9)
 
+if supply < 1.15
+  option rshunt=1e12
+end
+
 foreach tokens 0 2
 
 * zero: restored token, end of stage 1, one whole period
 * two: end of stage 1, surviving token, end of its stage 1
   delete all
   if $tokens = 0
-    stop when v(tick) > 0.6
+    stop when v(tick) > 0.8
   else
-    stop when v(tick) < 0.6
+    stop when v(tick) < 0.3
   end
   tran 10u 40m 0 1u
   delete all
   if $tokens = 0
-    stop when v(tick) < 0.6
+    stop when v(tick) < 0.3
     resume
   end
   delete all
-  stop when v(tick) > 0.6
+  stop when v(tick) > 0.8
   resume
   delete all
-  stop when v(tick) < 0.6
+  stop when v(tick) < 0.3
   resume
   rusage time
 

@@ -42,13 +42,16 @@ ctick tick 0 50f
 
 .control
 save v(tick) v(vdd) v(xtop.cn) i(vdd)
-stop when v(tick) < 0.6
+if supply < 1.15
+  option rshunt=1e12
+end
+stop when v(tick) < 0.3
 tran 10u 40m 0 1u
 delete all
-stop when v(tick) > 0.6
+stop when v(tick) > 0.8
 resume
 delete all
-stop when v(tick) < 0.6
+stop when v(tick) < 0.3
 resume
 rusage all
 
@@ -56,16 +59,13 @@ let half = v(vdd)[0] / 2
 set half = "$&half"
 meas tran first  when v(tick)=$half fall=1
 meas tran second when v(tick)=$half fall=2
-meas tran iavg  avg i(vdd) from=first to=second
 meas tran cnmax max v(xtop.cn) from=first to=second
 let period_ms = (second - first) * 1e3
 let stage_ms = period_ms / 9
-let idd_na = -iavg * 1e9
 let bit_vds_mv = (v(vdd)[0] - cnmax) * 1e3
 let sim_ms = time[length(time) - 1] * 1e3
 echo "period_ms = $&period_ms"
 echo "stage_ms = $&stage_ms"
-echo "idd_na = $&idd_na"
 echo "bit_vds_mv = $&bit_vds_mv"
 echo "sim_ms = $&sim_ms"
 .endc

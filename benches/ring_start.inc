@@ -9,6 +9,12 @@
 * operating point that replaces it ignores every .ic below.
 .option cshunt=50f gmin=1e-15 abstol=1e-14
 
+* The transient stopped at ss_cold without 1 TOhm shunts on every node, so
+* each deck sets rshunt in .control when the supply is low. The shunts draw
+* about 1.3 nA and shorten the period by about 0.7 %, so they stay off
+* elsewhere.
+.csparam supply={vdd}
+
 * seeds of the reference loop
 .nodeset v(xtop.xbias.gn)=0.15 v(xtop.xbias.gnc)=0.28 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}
 .nodeset v(xtop.xbias.vglp)={vdd - 0.2} v(xtop.xbias.vglc)={vdd - 0.25}

@@ -23,9 +23,10 @@ def measure():
     steady = trim.confirm.period
 
     # The third period needs more than the 2.5 periods of an ordinary ring
-    # run, because the start itself comes first.
-    stop = 6.0 * steady
-    chain = "\n".join(["delete all\nstop when v(tick) < 0.6\nresume\ndelete all\nstop when v(tick) > 0.6\nresume"] * 3)
+    # run, because the start itself and the settling of the arrays after
+    # por_b has loaded the pin code come first.
+    stop = 10.0 * steady
+    chain = "\n".join(["delete all\nstop when v(tick) < 0.3\nresume\ndelete all\nstop when v(tick) > 0.8\nresume"] * 3)
     body = f"""
 vdd   vdd 0 pwl(0 0 {RAMP} {{vdd}})
 {pins(trim.ptat, trim.ctat).replace("{vdd}", "pwl(0 0 10u {vdd})")}
@@ -38,7 +39,7 @@ ctick tick 0 50f
 
 .control
 save v(tick)
-stop when v(tick) > 0.6
+stop when v(tick) > 0.8
 tran 10u {stop} 0 1u uic
 {chain}
 write startup_data.raw v(tick)

@@ -31,8 +31,10 @@ are unmet. A row that no bench covers yet says so.
      - serious
      - Token passed make-before-break (latch k reset by the set output of
        latch k+1), starved no-token detector sets stage 1.
-     - handoff (27 of 27 hand-offs over three periods, every corner),
-       recovery (zero and two tokens from .ic)
+     - handoff (27 of 27 hand-offs over three periods on the latch set
+       outputs, every corner; on the token outputs the row is unmet and
+       listed), recovery (zero and two tokens from .ic; two tokens unmet
+       and listed)
    * - R2
      - An all-zero trim word leaves no charging current, and the ring
        never reaches stage 1 again.
@@ -97,7 +99,7 @@ are unmet. A row that no bench covers yet says so.
      - serious
      - One kit device with m = 2^k a bit, codes predicted from DC
        benches, transients started from their operating point.
-     - ring (cpu_s_per_period, at most 25 s)
+     - ring (cpu_s_per_period, at most 25 s, unmet and listed)
    * - R11
      - A triode channel gated from vdd - V_SG moves the CTAT current
        about 60 % over the supply range.
@@ -112,7 +114,7 @@ are unmet. A row that no bench covers yet says so.
      - serious
      - The trip turns its own steering switch off at once, and the hold
        switch closes only after the latch is reset.
-     - ring (q_share_ratio)
+     - charge_share row, not measured yet (signoff/pending)
    * - R13
      - Curvature of the CTAT current leaves 2.9 % after a two-point ratio
        trim.
@@ -142,7 +144,8 @@ are unmet. A row that no bench covers yet says so.
        starving current at ff_hot and rest mid-rail.
      - minor
      - Off devices long or stacked.
-     - handoff and recovery at ff_hot. No DC level check of each gate yet.
+     - handoff, recovery and idle at ff_hot. No DC level check of each
+       gate yet.
    * - R18
      - At ff the trip point falls 0.42 %/K, which a CTAT slope of
        -0.4 %/K cannot cancel at any PTAT code.
@@ -155,7 +158,7 @@ are unmet. A row that no bench covers yet says so.
      - minor
      - No series switch in the output path, the bit's drain-source
        voltage recorded.
-     - trim (bit_vds_mv, recorded)
+     - ring (bit_vds_mv, recorded at every corner)
    * - P1
      - A V_GS across rppd at 1 nA needs about 350 MΩ.
      - planning

@@ -23,6 +23,7 @@ DEFAULT   = (128, 128)
 TARGET_MS = 10.0
 LOW_END   = 0.76
 COLD, ROOM, HOT = 0.0, 27.0, 70.0
+LOW_SUPPLY = 1.15
 
 
 # ---------------------------------------------------------------------------
@@ -32,6 +33,7 @@ COLD, ROOM, HOT = 0.0, 27.0, 70.0
 @dataclass
 class Corner:
     name: str
+    process: str
     vdd: float
     temp: float
     header: str
@@ -40,11 +42,11 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
                                    "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
         if missing:
             raise SimulationError(f"{', '.join(missing)} not set (run the bench through signoff)")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+        return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
                    float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
                    os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
 
@@ -203,7 +205,17 @@ def codes_for_current(share, units, current):
 # Ring transients
 # ---------------------------------------------------------------------------
 
-def ring_body(ptat, ctat, stop):
+def shunts(process, supply):
+    """1 TOhm shunts on every node, only for ss at 1.1 V.
+
+    The shunts draw about 1.3 nA from the supply in all and shorten the
+    period by about 0.7 %, so they are set only for the one case whose
+    transient stopped without them, where no supply current is read.
+    """
+    return "option rshunt=1e12" if process == "ss" and supply < LOW_SUPPLY else ""
+
+
+def ring_body(ptat, ctat, stop, process, supply):
     """Whole circuit from its operating point with the token in stage 1.
 
     The run stops at the second end of stage 1, so it covers one period and
@@ -216,14 +228,15 @@ xtop  vdd 0 {PIN_LIST} tick spantick
 ctick tick 0 50f
 .include {ROOT / "benches/ring_start.inc"}
 .control
+{shunts(process, supply)}
 save v(tick) v(xtop.cn) i(vdd)
-stop when v(tick) < 0.6
+stop when v(tick) < 0.3
 tran 10u {stop} 0 1u
 delete all
-stop when v(tick) > 0.6
+stop when v(tick) > 0.8
 resume
 delete all
-stop when v(tick) < 0.6
+stop when v(tick) < 0.3
 resume
 write ring_data.raw v(tick) v(xtop.cn) i(vdd)
 .endc
@@ -240,11 +253,11 @@ class RingRun:
 def ring_period(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring"):
     """Period (s) between two ends of stage 1, and the supply current averaged over it."""
     workdir = corner.workdir / name
-    body = ring_body(ptat, ctat, 4 * expected)
+    supply = float(corner.vdd if vdd is None else vdd)
+    body = ring_body(ptat, ctat, 4 * expected, corner.process, supply)
     run(deck(corner, f"ring at codes {ptat} and {ctat}", body, temp=temp, vdd=vdd), workdir, name)
     data = read_raw(workdir / "ring_data.raw", ["v(tick)", "v(xtop.cn)", "i(vdd)"])
     time, tick = data["time"], data["v(tick)"]
-    supply = float(corner.vdd if vdd is None else vdd)
     edges = crossings(time, tick, supply / 2, "falling")
     if len(edges) < 2:
         raise MeasurementError(f"{name}: {len(edges)} falling tick edges, need 2")
