@@ -187,3 +187,44 @@ ngspice falls back to started from power-on and ignored the .ic state.
 whole macro 48.6 nA in idle (idle bench), from the leakage of minimum
 devices at 70 °C. The supply row is judged at tt only, but the figure is
 far from the budget and is listed.
+
+3.10 Event stops at low supply. A trim run at 1.1 V met all three of its
+stop conditions on tick at 0.6 V, yet its waveform held a single falling
+edge, so the period could not be measured. The stop conditions now use
+0.3 V and 0.8 V, so a small disturbance of tick near one threshold can no
+longer end the run.
+
+3.11 Low supply at ss_cold. With the pin code latched in the operating
+point, the ring run at ss_cold stopped with "timestep too small" after
+6.6 ms. 1 TΩ shunts on every node (rshunt) let it finish (6.61 ms), but at
+tt they raised the supply current of the ring run from 8.77 nA to 10.09 nA
+and shortened the period by 0.7 %. The shunts are therefore set from
+.control only when the supply is below 1.15 V (the ring decks) or for the
+ss process at 1.1 V (trim search), where no supply current is read.
+
+4. Trim search
+==============
+
+4.1 First prediction. The first trim search used one-unit replicas on the
+two gate lines for the DC currents, the effective trip points of the stage
+ramp bench, and C_L + C_CN of 3.2 pF as the first scale. At tt it chose
+codes 126 and 85, which ran at 9.58 ms, and the rescaled second choice
+(118 and 83) at 9.895 ms, 0.05 % below the 9.9 ms bound. The third run now
+fits the period as A / I_CH + B through the last two runs.
+
+4.2 Start of the ring runs. The first ring runs held por_b low for the
+operating point, so the latches sat at the power-on code and loaded the pin
+code at t = 0. The ring then ran at 16 ms where 9.8 ms was predicted
+(note 2.2). The operating point now holds the token and empty loads by .ic
+and leaves por_b free, which needs abstol of 10 fA for the operating point
+to converge at all.
+
+4.3 Mismatch samples. In one of the first 30 samples the operating point of
+the mismatch bench settled in the zero-current state of the reference
+(0.025 nA), which gave a period estimate of 462 ms. I_CH is now read at
+the end of the 1.5 ms ramp, after the start-up device has acted. In the CI
+run that followed, 16 of the 30 samples still held the reference at
+0.024 nA at the end of the ramp, so the start-up does not lift every
+mismatch sample out of the zero-current state within 1.5 ms, or at all.
+The 14 running samples give a sigma over mean of 0.060. Start-up under
+mismatch is open and listed with the mismatch row.
