@@ -53,13 +53,13 @@ signoff/pending. Figures marked as an estimate come from .noise.
 | Figure                                   | tt     | ss_cold | ff_hot | Limit        | Bench     |
 |------------------------------------------|--------|---------|--------|--------------|-----------|
 | Period at the default code 128/128 (ms)  | 7.66   | 6.61    | 5.03   | 5 to 20      | ring      |
-| Period after trim, 27 C, 1.2 V (ms)      | 9.99   | see CI  | 10.16  | 9.9 to 10.1  | trim      |
-| Trimmed codes PTAT / CTAT                | 116/82 | see CI  | 38/135 |              | trim      |
-| Period over 0 C to 70 C (%)              | 4.92   | see CI  | 7.60   | 4            | trim      |
+| Period after trim, 27 C, 1.2 V (ms)      | 9.99   | no value | 10.16 | 9.9 to 10.1  | trim      |
+| Trimmed codes PTAT / CTAT                | 116/82 | no value | 38/135 |              | trim      |
+| Period over 0 C to 70 C (%)              | 4.92   | no value | 7.60  | 4            | trim      |
 | Period from 1.1 V to 1.3 V (%)           | 1.85   |         |        | 2 (tt)       | trim      |
 | Supply current after trim (nA)           | 8.002  |         |        | 8 (tt)       | trim      |
-| Largest one-LSB step (%)                 | 0.86   | see CI  | 0.77   | 1.5          | trim      |
-| Code headroom (%)                        | 120    | see CI  | 89     | 24           | trim      |
+| Largest one-LSB step (%)                 | 0.86   | no value | 0.77  | 1.5          | trim      |
+| Code headroom (%)                        | 120    | no value | 89    | 24           | trim      |
 | Third period after a 10 us ramp (%)      | 5.0    | 13.0    | 3.5    | 10           | startup   |
 | Reference loop return ratio              | 0.67   | 0.65    | 0.64   | 0.9          | ref_loop  |
 | Reference settling after a 10 us ramp (ms) | 0.83 | 1.98    | 1.33   | 5            | ref_start |
@@ -67,12 +67,15 @@ signoff/pending. Figures marked as an estimate come from .noise.
 | Hand-offs over three periods, latch outputs | 27  |         | 27     | 27           | handoff   |
 | Effective trip point (mV)                | 339    | 425     | 259    | recorded     | stage_ramp|
 | CPU time of one ring period (s)          | 250    | 193     | 132    | 25           | ring      |
-| Single-period jitter, estimate (ppm)     | 306 (lead run) | 297 | see CI | 500 (stretch) | jitter |
+| Single-period jitter, estimate (ppm)     | 306 (own run) | 297 | no value | 500 (stretch) | jitter |
 
-The tt jitter figure is from an earlier run of the same deck, because the
-operating point of that deck failed at tt in the CI run. Cells marked
-"see CI" were still running when this table was written, and the CI log
-of the run gives them.
+All figures are from the schematic. "No value" means that the run gave no
+figure there. At ss_cold a ring run of the trim search stopped with
+"timestep too small". In the CI run, the jitter deck's operating point
+failed at tt and no figure came back from ff_hot. The tt jitter figure of
+306 ppm is from an earlier `signoff sim signoff/spantick.toml jitter
+--corner tt` run of the same deck, made while this cut was being designed.
+It is an estimate from .noise.
 
 ## 4. Use
 
