@@ -5,6 +5,7 @@
 PYTHON   ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/spantick.toml
+CONFIGS  := signoff/spantick.toml signoff/spantick_bias.toml
 CORNER   ?= tt
 
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -27,7 +28,16 @@ all: netlists
 # Leaf netlists
 # ---------------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+BIAS_PARTS := build/netlist/ref_core.spice build/netlist/ctat_gen.spice \
+              build/netlist/trim_latch.spice build/netlist/trim_bit.spice \
+              spice/trim_array.sp spice/bias.sp
+
+netlists: $(NETLISTS) build/netlist/bias.spice
+
+# schematic of the bias core, the cell of the analog configuration
+build/netlist/bias.spice: $(BIAS_PARTS)
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # xschem comments out the top .subckt line unless top_is_subckt is set
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -49,8 +59,9 @@ bench: .venv/done netlists
 test: .venv/done netlists
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them fails
 signoff: .venv/done netlists
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff pending
 
