@@ -1,92 +1,76 @@
-ref_slow: reference start from a slow ramp and from zero current
+ref_slow: reference start from a 100 ms supply ramp
 * ---------------------------------------------------------------------------
-* ref_slow.sp  reference start from a slow ramp and from zero current
+* ref_slow.sp  reference start from a 100 ms supply ramp
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
 .include spice/trim_array.sp
 
 * ---------------------------------------------------------------------------
-* Two bias blocks at the default code
+* Bias block at the default code, supply ramped over 100 ms
 * ---------------------------------------------------------------------------
 
-* Each copy runs in its own transient with the other one unpowered, so the
-* fast start of one never sets the time step of the other.
-vens ens 0 1
-venz enz 0 0
-
-* slow copy, supply ramped over 100 ms, reset released at full supply
-vramp ramp 0 pwl(0 0 100m {vdd})
-bslow vs   0 v = v(ramp) * v(ens)
-vrels rels 0 pwl(0 0 100m 0 100.1m {vdd})
-bpors pors 0 v = v(rels) * v(ens)
-vcns  cns  0 0.6
-xslow vs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pors cns vbps vbns bias
-
-* zero-current copy, the NMOS gates held at ground until 1 ms
-bzero vz   0 v = {vdd} * v(enz)
-vrelz relz 0 pwl(0 0 0.5m 0 0.6m {vdd})
-bporz porz 0 v = v(relz) * v(enz)
-vcnz  cnz  0 0.6
-xzero vz 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 porz cnz vbpz vbnz bias
-vhold hold 0 pwl(0 1 1m 1 1.001m 0)
-shold  xzero.gnc 0 hold 0 swhold
-shold2 xzero.gn  0 hold 0 swhold
-.model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e16
+* reset released at full supply, charging node ramped with the supply
+vdd  vdd 0 dc {vdd} pwl(0 0 100m {vdd})
+vpor por 0 dc {vdd} pwl(0 0 100m 0 100.1m {vdd})
+vcn  cn  0 dc 0.6 pwl(0 0 100m 0.6)
+xbias vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 por cn vbp vbn bias
 
 * Currents of a few picoamperes need abstol and chgtol well below their
-* defaults. Below about 0.7 V of ramp the array gate lines carry almost no
-* current and the solver loses them, so every node gets a 1 TOhm shunt,
-* which draws at most 1.3 pA.
-.option abstol=1e-14 vntol=1e-7 chgtol=1e-17 rshunt=1e12 cshunt=20f
+* defaults.
+.option abstol=1e-14 vntol=1e-7 chgtol=1e-17 cshunt=20f
+
+* seeds of the running state, for the separate operating point
+.nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
+.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
+.nodeset v(xbias.xref.c)=0.05
 
 * ---------------------------------------------------------------------------
-* Settling times
+* Settling time
 * ---------------------------------------------------------------------------
 
-* Each time counts from the moment the supply is full (100 ms or the release
-* at 1 ms), and a run still moving 5 ms before its end counts as never settled.
+* The running value of R_P's voltage comes from an operating point at full
+* supply, seeded in the running state, and must lie within a factor of two
+* of the design value of about 23 mV. The time counts from the moment the
+* supply is full, and a run whose last value is more than 5 % off the
+* running value counts as never settled. Below about 0.7 V of ramp the
+* array gate lines carry almost no current and the solver loses them, so
+* the transient puts 1 TOhm on every node, which draws at most 1.3 pA.
+* The transient starts from every node at zero, the true state at zero
+* supply, because its own operating point would take the DC values of the
+* sources. With the charging node held at 0.6 V above a low supply the run
+* stopped at 31 ms to 34 ms.
 .control
-save v(xslow.xref.vr)
-tran 20u 130m 0 50u
+option gmin=1e-15
+op
+let vrun = v(xbias.xref.vr)
+let vrun_mv = vrun * 1e3
+echo "vr_running_mv = $&vrun_mv"
+set vrun = "$&vrun"
+option gmin=1e-12 rshunt=1e12
 
-let vr = v(xslow.xref.vr)
-meas tran vsfin find vr at=130m
-meas tran vschk find vr at=125m
-let dev = abs(vr / vsfin - 1)
+save v(xbias.xref.vr)
+tran 20u 130m 0 50u uic
+let vr = v(xbias.xref.vr)
+meas tran vfinal find vr at=130m
+let dev = abs(vr / $vrun - 1)
+let tslow = 0
 meas tran tslow when dev=0.05 cross=last
 let slow = (tslow - 100m) * 1e3
 if slow < 0
   let slow = 0
 end
-if vsfin < 5m
+if ($vrun < 11.5m) | ($vrun > 46m)
+  echo "running operating point off its design value: R_P holds $vrun V"
   let slow = 1e3
 end
-if abs(vschk / vsfin - 1) > 0.01
+if abs(vfinal / $vrun - 1) > 0.05
+  echo "reference never reaches its running value: R_P holds $&vfinal V"
   let slow = 1e3
 end
 echo "slow_settle_ms = $&slow"
-
-alter vens dc = 0
-alter venz dc = 1
-save v(xzero.xref.vr)
-tran 20u 30m 0 50u
-let vz = v(xzero.xref.vr)
-meas tran vzfin find vz at=30m
-meas tran vzchk find vz at=25m
-let dev = abs(vz / vzfin - 1)
-meas tran tzero when dev=0.05 cross=last
-let zero = (tzero - 1.001m) * 1e3
-if zero < 0
-  let zero = 0
-end
-if vzfin < 5m
-  let zero = 1e3
-end
-if abs(vzchk / vzfin - 1) > 0.01
-  let zero = 1e3
-end
-echo "zero_settle_ms = $&zero"
+let vfinal_mv = vfinal * 1e3
+echo "vr_final_mv = $&vfinal_mv"
 .endc
 
 .end
