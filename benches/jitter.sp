@@ -66,6 +66,12 @@ icn 0 cn dc 0 ac 1
 xprobe vdd 0 vbp vdd vdd vdd 0 vdd token_probe tokenb_probe tripb_probe stage
 vq xprobe.q 0 dc 0 ac 1
 
+* The trip output is held low, as it is until the stage decides, so the
+* feedback device stays on and the sense node has one operating point for
+* every Q. With it free, operating points near the trip fell on either side
+* of the hysteresis or failed.
+vtrip_hold xprobe.trip 0 0
+
 * ---------------------------------------------------------------------------
 * Simulator settings
 * ---------------------------------------------------------------------------
@@ -98,9 +104,23 @@ echo "vtrip_mv = $&vtrip_mv"
 
 * The sense node is taken where it has fallen to three quarters of vdd. It has
 * high gain there, and the feedback of the trip inverter has not yet set in.
-dc vq 0.2 0.6 2m
-let senselevel = 0.75 * v(vdd)[0]
-meas dc qbias when v(xprobe.sense)=senselevel fall=1
+* The point is found by bisection over operating points.
+let senselevel = 0.75 * v(vdd)
+set senselevel = "$&senselevel"
+set qlow = 0.05
+set qhigh = 0.75
+repeat 16
+  let qmid = ($qlow + $qhigh) / 2
+  set qmid = "$&qmid"
+  alter vq dc = $qmid
+  op
+  if v(xprobe.sense) > $senselevel
+    set qlow = $qmid
+  else
+    set qhigh = $qmid
+  end
+end
+let qbias = ($qlow + $qhigh) / 2
 let qbias_mv = qbias * 1e3
 echo "q_bias_mv = $&qbias_mv"
 alter vq dc = $&qbias

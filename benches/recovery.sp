@@ -96,13 +96,18 @@ foreach tokens 0 2
 
 * zero: restored token, end of stage 1, one whole period
 * two: end of stage 1, surviving token, end of its stage 1
+* The first stop of the zero-token run waits for 50 us, until tick has
+* settled, because a resume on its rising edge stopped the run at tt with
+* "timestep too small". The step is limited to 0.5 us. With 1 us the ff_hot
+* run held a count other than one for a whole period after the restore and
+* ran at 3.95 ms instead of 5.70 ms.
   delete all
   if $tokens = 0
-    stop when v(tick) > 0.8
+    stop when time > 50u when v(tick) > 0.8
   else
     stop when v(tick) < 0.3
   end
-  tran 10u 40m 0 1u
+  tran 10u 40m 0 0.5u
   delete all
   if $tokens = 0
     stop when v(tick) < 0.3

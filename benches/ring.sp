@@ -60,13 +60,16 @@ set half = "$&half"
 meas tran first  when v(tick)=$half fall=1
 meas tran second when v(tick)=$half fall=2
 meas tran cnmax max v(xtop.cn) from=first to=second
+meas tran iavg avg i(vdd) from=first to=second
 let period_ms = (second - first) * 1e3
 let stage_ms = period_ms / 9
 let bit_vds_mv = (v(vdd)[0] - cnmax) * 1e3
+let idd_na = -iavg * 1e9
 let sim_ms = time[length(time) - 1] * 1e3
 echo "period_ms = $&period_ms"
 echo "stage_ms = $&stage_ms"
 echo "bit_vds_mv = $&bit_vds_mv"
+echo "idd_na = $&idd_na"
 echo "sim_ms = $&sim_ms"
 .endc
 

@@ -78,6 +78,22 @@ beyond the trim range of 76 % to 124 %. Its span over the supply is 0.78 %
 at tt and 12 % at ff_hot against 0.3 %. Both need a change of the
 generator and are listed in signoff/pending.
 
+1.12 Settling against the running current. The start-up benches took
+their settling time against the last value of their own runs, so a
+reference stuck at part of its current could count as settled. Each now
+solves an operating point at full supply, seeded in the running state,
+checks that the R_P voltage lies within a factor of two of the design value
+of about 23 mV, and measures settling against that value. A run whose last
+value is more than 5 % off it counts as never settled (21.55 mV and
+0.88 ms at tt, `signoff sim signoff/spantick.toml ref_start --corner tt`).
+The first attempt kept the 100 ms ramp and the zero-current start as two
+bias copies in one deck, and there every gmin and source stepping failed,
+and the transient fallback landed in the zero-current state (R_P at 3 nV).
+One copy alone converged at 21.55 mV, so the two cases are now separate
+benches (ref_slow and ref_zero). In ref_zero the switches that hold the
+zero-current state made the operating point fail with an off resistance of
+1e16 Ohm, and converge with 1e14 Ohm (about 3 fA).
+
 2. Trim arrays
 ==============
 
@@ -201,6 +217,59 @@ tt they raised the supply current of the ring run from 8.77 nA to 10.09 nA
 and shortened the period by 0.7 %. The shunts are therefore set from
 .control only when the supply is below 1.15 V (the ring decks) or for the
 ss process at 1.1 V (trim search), where no supply current is read.
+
+3.12 Bias point of the jitter estimate. The jitter bench found the trip
+stage's bias point (sense node at three quarters of vdd) by a DC sweep of Q
+over the whole circuit. At tt the sweep stopped with "timestep too small"
+just above that point, where the trip inverter's feedback regenerates, and
+bisection over operating points failed in the same place or landed on
+either side of the hysteresis (the sense node read 7 mV at a Q where it had
+read 0.9 V before). The bench now holds the trip output low, as it is
+until the stage decides, so the sense node has one operating point for
+every Q. All operating points then converged without the transient
+fallback, and the bias point at tt moved to 320.7 mV, the value that the
+old sweep gave before it stopped.
+
+3.13 Runs that fail by rounding. The trim search at ss_cold stopped with
+"timestep too small" at 1.146 ms of its second ring run (ss, 27 °C,
+1.2 V), and in a repeat of the bench its third ring run and its 0 °C run
+stopped at hand-offs near 3.3 ms. Copies of the failing decks passed when
+run without the stop chain, with a 0.5 µs step limit, with itl4 of 100,
+with trapezoidal integration and with gmin of 1e-14, while 100 fF on every
+node failed at the same instant. With gmin of 1e-14 in every ring run a
+ring run that had passed before then stopped at 8.2 ms, so gmin only moves
+the failures. The recovery deck at tt stopped at 6.9 µs after its first
+stop, while a copy that ran to 400 µs with the same stops passed. Whether a
+hand-off converges with the kit's PSP model therefore rests on rounding
+(note 3.4). The trim search repeats a ring run that stops with "timestep
+too small" with trapezoidal integration and then with gear and half the
+step limit, and prints the number of repeats as ring_retries. The ring
+bench gave the same period with a 0.5 µs step as with 1 µs (7.650 ms at
+tt, 5.033 ms at ff_hot).
+
+3.14 Recovery runs. At tt the zero-token run of the recovery bench stopped
+with "timestep too small" at 6.85 µs, just after its first stop, which
+fell on the rising edge of tick when the detector restored the token. The
+settings tried, each at the corners named:
+
+- no stop, or the first stop after 20 µs, 1 µs step, tt, to 100 µs:
+  passed;
+- first stop after 50 µs, 1 µs step: tt and ss_cold passed, ff_hot
+  stopped at 2.22 ms, about 1.5 ms after a later resume;
+- every resumed stop waiting for the stage load to pass 50 mV, 1 µs step:
+  tt and ss_cold stopped at hand-offs, because the load jumps to about
+  73 mV at the hand-off itself from charge sharing with the charging node;
+- first stop after 50 µs with a 0.5 µs step: passed at every corner, and a
+  0.25 µs step gave the same figures.
+
+The bench now uses the last setting. At ff_hot the 1 µs runs that did
+finish were wrong. After the restore the token count stayed other than
+one for 3.96 ms and the period read 3.95 ms, against 5.70 ms with 0.5 µs
+and 0.25 µs. The ff_hot figures of the earlier CI run (1.0016 and 1.432
+periods) came from such a run. With 0.5 µs the two-token case takes
+1.077 periods at tt, 1.085 at ss_cold and 0.994 at ff_hot, and the
+zero-token case well under one period at every corner (runs with
+`signoff sim signoff/spantick.toml recovery` at each corner).
 
 4. Trim search
 ==============

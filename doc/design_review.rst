@@ -64,7 +64,8 @@ are unmet. A row that no bench covers yet says so.
      - serious
      - Start-up shown from a 10 µs ramp, a 100 ms ramp and the
        zero-current state, residual bounded at ff_hot.
-     - ref_start, ref_slow, ref_dc (residual_pa), and the fault
+     - ref_start, ref_slow, ref_zero, ref_dc (residual_pa, at most 2 pA
+       since the second review), and the fault
        start_up_disconnected
    * - R6
      - With 5 µm² a unit, the major-carry step reaches 3.6 % of the
@@ -185,3 +186,148 @@ are unmet. A row that no bench covers yet says so.
      - planning
      - Setting stage 1 clears stages 2 to 9, por_b seeds the only token.
      - recovery (two_token_recovery_ms)
+
+2. Second review
+================
+
+The first transistor cut was reviewed again, netlist by netlist, with its
+CI run repeated on a clean clone. The table below lists those findings with
+the state of the present circuit. Where the fix is not built yet, the row
+that will cover it stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A 128-unit bit turned off at its gate still passes 56 pA at
+       ff_hot, 82 % of it through its drain junctions.
+     - serious
+     - One series sg13_lv NMOS drain switch a bit, source on the charging
+       node. Not built yet.
+     - ref_dc (code0_lsb, 76 LSB at ff_hot, listed), carry, trim
+       (tempco_pct)
+   * - R21
+     - A thick-oxide PMOS drain switch leaves the units 0.02 V to 0.09 V
+       at ss_cold.
+     - serious
+     - The NMOS pass switch of R20. Not built yet.
+     - ring (bit_vds_mv, recorded). The 0.1 V bound comes with the switch.
+   * - R22
+     - The gate lines slew for about 67 ms after power-up, so the first
+       periods run long.
+     - serious
+     - Slew aid until por_b, por_b released by a replica on each line.
+       Not built yet.
+     - startup (13 % at ss_cold, listed), code_settling (listed)
+   * - R23
+     - A newly selected 270 µm bit releases about 1 % of a period.
+     - serious
+     - Units of 2 µm by 20 µm. Not built yet.
+     - code_charge row, listed until the new array exists
+   * - R24
+     - The stacked minimum hold NMOS leaks 74 pA at ff_hot.
+     - serious
+     - Thick-oxide hold switch. Not built yet.
+     - hold_leak_pa row, listed until the new hold switch exists
+   * - R25
+     - 16 of 30 mismatch samples keep the reference at zero current, and
+       several DC benches converge only through the transient fallback.
+     - serious
+     - Start-up drive of ten times the zero-state leakage, every DC bench
+       seeded. Not built yet.
+     - mismatch (listed)
+   * - R26
+     - Settling taken against a run's own final value lets a dead or
+       partly started reference count as settled.
+     - serious
+     - ref_start, ref_slow and ref_zero take their running value from a
+       separate seeded operating point, checked against the design value,
+       and fail a run that never reaches it (design note 1.12).
+     - ref_start (reference_startup), ref_slow, ref_zero, ref_start of the
+       bias configuration (bias_startup)
+   * - R27
+     - The temperature row is judged on the schematic bias, so a layout
+       error would pass.
+     - serious
+     - A configuration of kind analog for bias. It exists with an empty
+       layout, and the trim bench moves to the extracted core once it is
+       drawn.
+     - signoff run of signoff/spantick_bias.toml (bias_startup listed)
+   * - R28
+     - A ring period costs 241 s, and a larger step stops at the first
+       hand-offs.
+     - serious
+     - Fewer internal nodes in the stage, a count of accepted time points
+       as the limit. Not done yet.
+     - ring (cpu_s_per_period, listed)
+   * - R29
+     - The trim search and the low-supply ring runs use 1 TΩ shunts,
+       which draw about 1.3 nA.
+     - serious
+     - The node that floats gets a path in the circuit. Not done yet.
+     - ring and trim at ss_cold, startup (all listed with the rows they
+       feed)
+   * - R30
+     - The trim search gives no value at ss_cold.
+     - serious
+     - A ring run that stops with "timestep too small" is repeated once
+       with half the step limit, and the search confirms its code.
+     - trim (period and ring_retries at every corner)
+   * - R31
+     - ctat_gen spreads 4.5 to 1 over the corners and moves 12 % over the
+       supply at ff_hot.
+     - serious
+     - Larger channel overdrive, drain held against the supply. Not done
+       yet.
+     - ref_dc (ctat_span, listed), trim (headroom_pct)
+   * - R32
+     - The largest of 30 carry steps sits near 2 sigma.
+     - serious
+     - Mean plus 3 sigma, both codes from one seed. Not done yet.
+     - carry (listed)
+   * - R33
+     - 8.0017 nA at tt, the bias block alone 4.4 nA.
+     - serious
+     - Unused branches removed, diode units sized to the budget. Not done
+       yet.
+     - trim (idd_na, listed)
+   * - R34
+     - The start-up bench needs about 4.5 periods, more than the 2.5 of an
+       ordinary ring run.
+     - minor
+     - The start-up run is bounded by its own edge count.
+     - startup
+   * - R35
+     - The gate current of 274 unit gates equals about 16 unit currents.
+     - minor
+     - Bounded at 5 % of the diode current at ff_hot.
+     - line_gate_pct row, comes with the new array
+   * - R36
+     - A 10 pA start-up residual moves I_P by up to 2.2 % at ff_hot.
+     - minor
+     - Residual bound of 2 pA.
+     - ref_dc (startup_residual, at most 2 pA at ff_hot)
+   * - R37
+     - Devices of 200 µm to 600 µm cannot be drawn as single gates.
+     - minor
+     - Series stacks in schematic and layout.
+     - Not covered yet, comes with the bias layout
+   * - R38
+     - The mismatch bench types C_L and the charging node's capacitance
+       in.
+     - minor
+     - Read them from the simulated netlist.
+     - Not covered yet
+   * - R39
+     - Token outputs break before they make, and two tokens take more
+       than one period to clear.
+     - minor
+     - Token k falls after token k+1 rises, stages 3 to 9 cleared by stage
+       1.
+     - handoff, recovery (both listed)

@@ -24,6 +24,7 @@ TARGET_MS = 10.0
 LOW_END   = 0.76
 COLD, ROOM, HOT = 0.0, 27.0, 70.0
 LOW_SUPPLY = 1.15
+STEP_LIMIT = 1e-6
 
 
 # ---------------------------------------------------------------------------
@@ -215,7 +216,7 @@ def shunts(process, supply):
     return "option rshunt=1e12" if process == "ss" and supply < LOW_SUPPLY else ""
 
 
-def ring_body(ptat, ctat, stop, process, supply):
+def ring_body(ptat, ctat, stop, process, supply, step=STEP_LIMIT, method="gear"):
     """Whole circuit from its operating point with the token in stage 1.
 
     The run stops at the second end of stage 1, so it covers one period and
@@ -229,9 +230,10 @@ ctick tick 0 50f
 .include {ROOT / "benches/ring_start.inc"}
 .control
 {shunts(process, supply)}
+option method={method}
 save v(tick) v(xtop.cn) i(vdd)
 stop when v(tick) < 0.3
-tran 10u {stop} 0 1u
+tran 10u {stop} 0 {step}
 delete all
 stop when v(tick) > 0.8
 resume
@@ -248,14 +250,29 @@ class RingRun:
     period: float
     supply_current: float
     cn_peak: float
+    retries: int = 0
 
 
 def ring_period(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring"):
-    """Period (s) between two ends of stage 1, and the supply current averaged over it."""
+    """Period (s) between two ends of stage 1, and the supply current averaged over it.
+
+    A run that stops with "timestep too small" is repeated with trapezoidal
+    integration, and then with gear and half the step limit. Whether a
+    hand-off converges with the kit's PSP model rests on rounding, and runs
+    that stopped passed with either setting.
+    """
     workdir = corner.workdir / name
     supply = float(corner.vdd if vdd is None else vdd)
-    body = ring_body(ptat, ctat, 4 * expected, corner.process, supply)
-    run(deck(corner, f"ring at codes {ptat} and {ctat}", body, temp=temp, vdd=vdd), workdir, name)
+    title = f"ring at codes {ptat} and {ctat}"
+    settings = [("gear", STEP_LIMIT), ("trap", STEP_LIMIT), ("gear", STEP_LIMIT / 2)]
+    for retries, (method, step) in enumerate(settings):
+        body = ring_body(ptat, ctat, 4 * expected, corner.process, supply, step=step, method=method)
+        try:
+            run(deck(corner, title, body, temp=temp, vdd=vdd), workdir, name if retries == 0 else f"{name}_retry{retries}")
+            break
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or retries == len(settings) - 1:
+                raise
     data = read_raw(workdir / "ring_data.raw", ["v(tick)", "v(xtop.cn)", "i(vdd)"])
     time, tick = data["time"], data["v(tick)"]
     edges = crossings(time, tick, supply / 2, "falling")
@@ -264,7 +281,7 @@ def ring_period(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring"):
     first, second = edges[0], edges[1]
     window = (time >= first) & (time <= second)
     current = -np.trapezoid(data["i(vdd)"][window], time[window]) / (second - first)
-    return RingRun(second - first, float(current), float(np.max(data["v(xtop.cn)"][window])))
+    return RingRun(second - first, float(current), float(np.max(data["v(xtop.cn)"][window])), retries)
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# test_search.py  repeat of a stopped ring run
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from spantick import search
+from spantick.ngspice import SimulationError
+
+PERIOD = 10e-3
+
+
+def corner(tmp_path):
+    return search.Corner("tt", "tt", 1.2, 27.0, "header.spice", "cells.spice", tmp_path)
+
+
+def ring_waveform(names):
+    """Two falling tick edges 10 ms apart and a constant 8 nA supply current."""
+    time = np.linspace(0, 25e-3, 2501)
+    tick = np.where((time % PERIOD) < PERIOD / 9, 1.2, 0.0)
+    return {"time": time, "v(tick)": tick, "v(xtop.cn)": np.full_like(time, 0.7), "i(vdd)": np.full_like(time, -8e-9)}
+
+
+@pytest.fixture
+def runs(monkeypatch):
+    """Records the method and step limit of each ring deck and fails the first ones with the given message."""
+    calls = []
+
+    def fake_run(deck_text, workdir, name, **options):
+        lines = deck_text.splitlines()
+        step = next(line.split()[-1] for line in lines if line.startswith("tran "))
+        method = next(line.split("=")[-1] for line in lines if line.startswith("option method="))
+        calls.append((name, method, float(step)))
+        if len(calls) <= fake_run.failures:
+            raise SimulationError(fake_run.message)
+
+    fake_run.message = ""
+    fake_run.failures = 0
+    monkeypatch.setattr(search, "run", fake_run)
+    monkeypatch.setattr(search, "read_raw", lambda path, names: ring_waveform(names))
+    return calls, fake_run
+
+
+def test_clean_run_is_not_repeated(tmp_path, runs):
+    calls, _ = runs
+    result = search.ring_period(corner(tmp_path), 128, 128, PERIOD)
+    assert [call[0] for call in calls] == ["ring"]
+    assert calls[0][1] == "gear"
+    assert result.retries == 0
+    assert result.period == pytest.approx(PERIOD, rel=1e-3)
+    assert result.supply_current == pytest.approx(8e-9, rel=2e-3)
+
+
+def test_timestep_stop_repeats_with_trap_then_half_step(tmp_path, runs):
+    calls, fake_run = runs
+    fake_run.message = 'ring.sp: doAnalyses: TRAN:  Timestep too small; time = 0.00114597: trouble with node "gp"'
+    fake_run.failures = 2
+    result = search.ring_period(corner(tmp_path), 128, 128, PERIOD)
+    assert [call[0] for call in calls] == ["ring", "ring_retry1", "ring_retry2"]
+    assert [call[1] for call in calls] == ["gear", "trap", "gear"]
+    assert calls[1][2] == pytest.approx(calls[0][2])
+    assert calls[2][2] == pytest.approx(calls[0][2] / 2)
+    assert result.retries == 2
+
+
+def test_third_timestep_stop_fails(tmp_path, runs):
+    calls, fake_run = runs
+    fake_run.message = "ring.sp: doAnalyses: TRAN:  Timestep too small"
+    fake_run.failures = 3
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        search.ring_period(corner(tmp_path), 128, 128, PERIOD)
+    assert len(calls) == 3
+
+
+def test_other_failure_is_not_repeated(tmp_path, runs):
+    calls, fake_run = runs
+    fake_run.message = "ring.sp: Error: unknown subckt: spantick"
+    fake_run.failures = 1
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        search.ring_period(corner(tmp_path), 128, 128, PERIOD)
+    assert len(calls) == 1
