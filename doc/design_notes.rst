@@ -243,9 +243,11 @@ stop, while a copy that ran to 400 µs with the same stops passed. Whether a
 hand-off converges with the kit's PSP model therefore rests on rounding
 (note 3.4). The trim search repeats a ring run that stops with "timestep
 too small" with trapezoidal integration and then with gear and half the
-step limit, and prints the number of repeats as ring_retries. The ring
-bench gave the same period with a 0.5 µs step as with 1 µs (7.650 ms at
-tt, 5.033 ms at ff_hot).
+step limit, and prints the number of repeats in the runs behind its
+figures as ring_retries (2 at ss_cold, 0 at tt and ff_hot in the CI run of
+7f3a493). A copy of the ring bench with a 0.5 µs step limit gave the same
+period as with 1 µs (7.650 ms against 7.651 ms at tt, 5.033 ms at ff_hot,
+`signoff sim` at each corner).
 
 3.14 Recovery runs. At tt the zero-token run of the recovery bench stopped
 with "timestep too small" at 6.85 µs, just after its first stop, which

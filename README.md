@@ -45,37 +45,41 @@ The top level, spice/spantick.sp, has the following ports.
 ## 3. Results
 
 The figures below are from the schematic, taken by `signoff run
-signoff/spantick.toml` in the CI run of commit 94776b1 (run 2 of this
-issue). Every row of the specification and of the design review is listed
-in signoff/spantick.toml, and every unmet row, with its reason, in
-signoff/pending. Figures marked as an estimate come from .noise.
+signoff/spantick.toml` in the CI run of commit 7f3a493 (`.ci/run` on a
+clean clone, 48 min on 8 cores). Every row of the specification and of the
+design review is listed in signoff/spantick.toml, and every unmet row, with
+its reason, in signoff/pending. Figures marked as an estimate come from
+.noise.
 
-| Figure                                   | tt     | ss_cold | ff_hot | Limit        | Bench     |
-|------------------------------------------|--------|---------|--------|--------------|-----------|
-| Period at the default code 128/128 (ms)  | 7.66   | 6.61    | 5.03   | 5 to 20      | ring      |
-| Period after trim, 27 C, 1.2 V (ms)      | 9.99   | no value | 10.16 | 9.9 to 10.1  | trim      |
-| Trimmed codes PTAT / CTAT                | 116/82 | no value | 38/135 |              | trim      |
-| Period over 0 C to 70 C (%)              | 4.92   | no value | 7.60  | 4            | trim      |
-| Period from 1.1 V to 1.3 V (%)           | 1.85   |         |        | 2 (tt)       | trim      |
-| Supply current after trim (nA)           | 8.002  |         |        | 8 (tt)       | trim      |
-| Largest one-LSB step (%)                 | 0.86   | no value | 0.77  | 1.5          | trim      |
-| Code headroom (%)                        | 120    | no value | 89    | 24           | trim      |
-| Third period after a 10 us ramp (%)      | 5.0    | 13.0    | 3.5    | 10           | startup   |
-| Reference loop return ratio              | 0.67   | 0.65    | 0.64   | 0.9          | ref_loop  |
-| Reference settling after a 10 us ramp (ms) | 0.83 | 1.98    | 1.33   | 5            | ref_start |
-| Reference from the zero-current state (ms) | 1.50 | 1.43    | 1.43   | 5            | ref_slow  |
-| Hand-offs over three periods, latch outputs | 27  |         | 27     | 27           | handoff   |
-| Effective trip point (mV)                | 339    | 425     | 259    | recorded     | stage_ramp|
-| CPU time of one ring period (s)          | 250    | 193     | 132    | 25           | ring      |
-| Single-period jitter, estimate (ppm)     | 306 (own run) | 297 | no value | 500 (stretch) | jitter |
+| Figure                                      | tt     | ss_cold | ff_hot | Limit         | Bench      |
+|---------------------------------------------|--------|---------|--------|---------------|------------|
+| Period at the default code 128/128 (ms)     | 7.66   | 6.61    | 5.03   | 5 to 20       | ring       |
+| Period after trim, 27 C, 1.2 V (ms)         | 9.99   | 9.97    | 10.16  | 9.9 to 10.1   | trim       |
+| Trimmed codes PTAT / CTAT                   | 116/82 | 140/68  | 38/135 |               | trim       |
+| Period over 0 C to 70 C (%)                 | 4.92   | 3.06    | 7.60   | 4             | trim       |
+| Period from 1.1 V to 1.3 V (%)              | 1.85   |         |        | 2 (tt)        | trim       |
+| Supply current after trim (nA)              | 8.002  |         |        | 8 (tt)        | trim       |
+| Largest one-LSB step (%)                    | 0.86   | 1.09    | 0.77   | 1.5           | trim       |
+| Code headroom (%)                           | 120    | 82      | 89     | 24            | trim       |
+| Third period after a 10 us ramp (%)         | 5.0    | 13.0    | 3.5    | 10            | startup    |
+| Reference loop return ratio                 | 0.67   | 0.65    | 0.64   | 0.9           | ref_loop   |
+| Reference settling after a 10 us ramp (ms)  | 0.88   | 1.89    | 1.33   | 5             | ref_start  |
+| Reference settling after a 100 ms ramp (ms) | 0      | 0       | 0      | 5             | ref_slow   |
+| Reference from the zero-current state (ms)  | 1.88   | 1.51    | 2.09   | 5             | ref_zero   |
+| Start-up residual current (pA)              |        |         | 1.10   | 2             | ref_dc     |
+| Hand-offs over three periods, latch outputs | 27     | 27      | 27     | 27            | handoff    |
+| Two-token recovery (periods)                | 1.08   | 1.09    | 0.99   | 1             | recovery   |
+| Effective trip point (mV)                   | 339    | 425     | 259    | recorded      | stage_ramp |
+| CPU time of one ring period (s)             | 324    | 230     | 130    | 25            | ring       |
+| Single-period jitter, estimate (ppm)        | 307    | 297     | 318    | 500 (stretch) | jitter     |
 
-All figures are from the schematic. "No value" means that the run gave no
-figure there. At ss_cold a ring run of the trim search stopped with
-"timestep too small". In the CI run, the jitter deck's operating point
-failed at tt and no figure came back from ff_hot. The tt jitter figure of
-306 ppm is from an earlier `signoff sim signoff/spantick.toml jitter
---corner tt` run of the same deck, made while this cut was being designed.
-It is an estimate from .noise.
+All figures are from the schematic. The settling times are taken against
+the running current of a separate operating point, and a settling time of
+0 ms means that the reference was within 5 % before the supply was full.
+The CPU time was measured while the other benches of the run shared the
+8 cores. At ss_cold two ring runs of the trim search stopped with
+"timestep too small" and were repeated with trapezoidal integration (design
+notes, 3.13).
 
 ## 4. Use
 
@@ -117,6 +121,6 @@ The sources are laid out as follows.
 | signoff/   | sign-off configurations, the locked limits and the pending list |
 | doc/       | design review table and design notes                            |
 
-The figure below shows tick and the charging node over one period at tt, from the last ring run of the trim search in that CI run (generated by doc/plot_ring.py).
+The figure below shows tick and the charging node over one period at tt, from the last ring run of the trim search in the CI run of commit 94776b1, with the same circuit (generated by doc/plot_ring.py).
 
 ![tick and cn at tt](doc/ring_tt.png)
