@@ -35,8 +35,9 @@ xmn vdd vbn 0 0 sg13_lv_nmos w=1u l=10u
 * The R_P voltage is proportional to the reference current. Its running
 * value comes from an operating point at full supply, seeded in the running
 * state and checked to lie within a factor of two of the design value of
-* n V_T ln(K), about 23 mV. Settling counts against that value, so a reference that stays dead
-* or stuck at part of its current never counts as settled.
+* n V_T ln(K), about 23 mV. Settling counts against that value, so a
+* reference that stays dead or stuck at part of its current never counts as
+* settled.
 .control
 option gmin=1e-15
 op

@@ -92,7 +92,15 @@ and the transient fallback landed in the zero-current state (R_P at 3 nV).
 One copy alone converged at 21.55 mV, so the two cases are now separate
 benches (ref_slow and ref_zero). In ref_zero the switches that hold the
 zero-current state made the operating point fail with an off resistance of
-1e16 Ohm, and converge with 1e14 Ohm (about 3 fA).
+1e16 Ohm, and converge with 1e14 Ohm (about 3 fA). A source with both a DC
+value and a ramp gives its DC value to the transient's own operating point,
+so a first cut started the ramps from the running state at full supply, and
+ref_slow then stopped at 31 ms at ss_cold. ref_start and ref_zero now set
+the sources to their values at t = 0 before the transient, and ref_slow
+starts from every node at zero (uic). With uic, ref_slow still stopped at
+34 ms at tt while its charging node was held at 0.6 V above the low supply,
+and passed at every corner once that node was ramped with the supply. Starting ref_start with uic instead stopped
+at its first time point at ff_hot.
 
 2. Trim arrays
 ==============
