@@ -45,6 +45,7 @@ def measure():
         "period_70c_ms": hot.period * 1e3,
         "period_1v1_ms": low.period * 1e3,
         "period_1v3_ms": high.period * 1e3,
+        "confirm_runs": trim.ring_runs,
         "ring_retries": sum(run.retries for run in (trim.confirm, cold, hot, low, high)),
     }
 

@@ -304,12 +304,13 @@ def stage_points(corner):
     return points
 
 
-def trimmed_codes(corner, confirm_runs=3):
+def trimmed_codes(corner, confirm_runs=4):
     """Codes for the target period at 27 C, and the confirmed period (s).
 
     The first code comes from the DC model. After one ring run the model is
     scaled to it, and after two the period is fitted as A / I_CH + B through
-    the last two runs.
+    the last two runs. The code returned is the one whose own ring run came
+    closest to the target, so its period is always a simulated one.
     """
     stages = stage_points(corner)
     units = unit_currents(corner, (COLD, ROOM, HOT), 0.5 * stages[ROOM].trip + 0.1)
@@ -322,19 +323,30 @@ def trimmed_codes(corner, confirm_runs=3):
     for attempt in range(confirm_runs):
         confirm = ring_period(corner, ptat, ctat, target, temp=ROOM, vdd=1.2, name=f"confirm{attempt}")
         current = ptat * pairs[ROOM][0] + ctat * pairs[ROOM][1]
-        history.append((current, confirm.period))
+        history.append(Confirmed(ptat, ctat, current, confirm))
         if abs(confirm.period / target - 1) <= CONFIRM_TOLERANCE or attempt == confirm_runs - 1:
             break
-        (current_a, period_a), (current_b, period_b) = history[-2:] if len(history) > 1 else (history[0], history[0])
-        if current_a != current_b:
-            slope = (period_a - period_b) / (1 / current_a - 1 / current_b)
-            wanted = slope / (target - (period_a - slope / current_a))
+        if len(history) > 1 and history[-2].current != history[-1].current:
+            first, second = history[-2], history[-1]
+            slope = (first.run.period - second.run.period) / (1 / first.current - 1 / second.current)
+            wanted = slope / (target - (first.run.period - slope / first.current))
         else:
             scale = (confirm.period / STAGES - stages[ROOM].hand) * current / stages[ROOM].trip
             share = balance_ratio(pairs, stages, scale)
             wanted = current * confirm.period / target
         ptat, ctat = codes_for_current(share, pairs[ROOM], wanted)
-    return Trim(ptat, ctat, share, confirm, pairs, stages)
+        if any((entry.ptat, entry.ctat) == (ptat, ctat) for entry in history):
+            break
+    best = min(history, key=lambda entry: abs(entry.run.period - target))
+    return Trim(best.ptat, best.ctat, share, best.run, pairs, stages, len(history))
+
+
+@dataclass
+class Confirmed:
+    ptat: int
+    ctat: int
+    current: float
+    run: RingRun
 
 
 @dataclass
@@ -345,6 +357,7 @@ class Trim:
     confirm: RingRun
     units: dict
     stages: dict
+    ring_runs: int = 1
 
 
 # Charge per volt moved at a hand-off before the first ring run: C_L plus C_CN.

@@ -80,3 +80,48 @@ def test_other_failure_is_not_repeated(tmp_path, runs):
     with pytest.raises(SimulationError, match="unknown subckt"):
         search.ring_period(corner(tmp_path), 128, 128, PERIOD)
     assert len(calls) == 1
+
+
+# ---------------------------------------------------------------------------
+# Code choice
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def trim_model(monkeypatch):
+    """A ring whose period is A / I_CH + B, with units and trip points of a plain corner."""
+    units = {search.COLD: (7e-12, 7e-12, 0.0), search.ROOM: (8e-12, 6e-12, 0.0), search.HOT: (9.5e-12, 4.5e-12, 0.0)}
+    stages = {search.COLD: search.StagePoint(0.36, 0.5e-6), search.ROOM: search.StagePoint(0.34, 0.5e-6),
+              search.HOT: search.StagePoint(0.32, 0.5e-6)}
+    calls = []
+
+    def fake_ring(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring"):
+        current = ptat * units[search.ROOM][0] + ctat * units[search.ROOM][1]
+        calls.append((ptat, ctat))
+        return search.RingRun(fake_ring.slope / current + fake_ring.offset, 8e-9, 0.5)
+
+    fake_ring.slope, fake_ring.offset = 1.9e-11, 0.3e-3
+    monkeypatch.setattr(search, "stage_points", lambda corner: stages)
+    monkeypatch.setattr(search, "unit_currents", lambda corner, temps, cn: units)
+    monkeypatch.setattr(search, "ring_period", fake_ring)
+    return calls, fake_ring
+
+
+def test_chosen_code_is_one_that_was_run(tmp_path, trim_model):
+    calls, fake_ring = trim_model
+    trim = search.trimmed_codes(corner(tmp_path))
+    assert (trim.ptat, trim.ctat) in calls
+    current = trim.ptat * 8e-12 + trim.ctat * 6e-12
+    assert trim.confirm.period == pytest.approx(fake_ring.slope / current + fake_ring.offset)
+    assert trim.ring_runs == len(calls)
+
+
+def test_best_run_is_kept_when_the_last_misses(tmp_path, trim_model, monkeypatch):
+    calls, fake_ring = trim_model
+    periods = iter([10.02e-3, 10.3e-3, 9.7e-3, 10.2e-3])
+    monkeypatch.setattr(search, "ring_period",
+                        lambda corner, ptat, ctat, expected, **options: (calls.append((ptat, ctat)),
+                                                                         search.RingRun(next(periods), 8e-9, 0.5))[1])
+    monkeypatch.setattr(search, "CONFIRM_TOLERANCE", 1e-4)
+    trim = search.trimmed_codes(corner(tmp_path))
+    assert trim.confirm.period == pytest.approx(10.02e-3)
+    assert (trim.ptat, trim.ctat) == calls[0]
