@@ -307,3 +307,26 @@ run that followed, 16 of the 30 samples still held the reference at
 mismatch sample out of the zero-current state within 1.5 ms, or at all.
 The 14 running samples give a sigma over mean of 0.060. Start-up under
 mismatch is open and listed with the mismatch row.
+
+4.4 Period estimate from DC benches. The mismatch bench now finds I_CH in
+an operating point seeded in the running state, which converged without
+the transient fallback, and each stage's trip point in a DC sweep of Q.
+A first sweep diverged in the reference loop as the stages tripped on the
+shared vbp, and stopped at 0.31 V with "timestep too small". The stages
+now take vbp from a source set to the bias core's own value, and each
+stage's trip output is held low as in the jitter bench (note 3.12), so its
+sense node follows Q without regenerating. C_Q and C_CN are read from AC
+runs instead of typed in. At 1 Hz the charging node read -15 fF, because
+the array gate lines still follow cn there, so C_CN is read at 10 kHz
+(0.102 pF, flat from 1 kHz to 100 kHz). C_Q is read at 0.1 Hz, because the
+subthreshold steering switch cuts it above about 1 Hz; it is 3.2 pF to
+3.9 pF against 3.04 pF of cap_cmim, the rest being the trigger's Miller
+charge. With every reference sample running, 30 samples give a sigma over
+mean of 0.0886 at tt (`signoff sim signoff/spantick.toml mismatch
+--samples 30 --corner tt`, bench of eab3a66). I_CH spreads 8 % (the R_P
+voltage alone 5 %), each stage's trip point 7 % and C_Q 4 %.
+
+4.5 Code of the confirmed period. The search returned the code of its last
+ring run, so at ff_hot it kept a third run at 10.16 ms. It now keeps the
+code whose own run came nearest the target, stops early when a fit gives
+a code already run, and allows four ring runs.

@@ -89,8 +89,9 @@ PIN_LIST = " ".join(f"ptat{bit}" for bit in range(BITS)) + " " + " ".join(f"ctat
 def unit_currents(corner, temps, cn_voltage, vdd=None):
     """PTAT and CTAT unit currents (A) at each temperature, from one-unit replicas.
 
-    The replicas hang on the two array gate lines with the bias block at its
-    default code, so they see the line voltages that the real bits see.
+    The replicas are one-unit bits, selected, on the two array gate lines
+    with the bias block at its default code, so they see the line voltages
+    that the real bits see.
     """
     body = f"""
 vdd   vdd 0 {{vdd}}
@@ -103,8 +104,8 @@ xmn   ring vbn 0 0 sg13_lv_nmos w=1u l=10u
 vprobe probe 0 {{vdd}}
 vptat dp 0 {cn_voltage}
 vctat dc 0 {cn_voltage}
-xptat dp xbias.vglp probe probe sg13_lv_pmos w=0.15u l=270u m=1
-xctat dc xbias.vglc probe probe sg13_lv_pmos w=0.15u l=270u m=1
+xptat probe 0 xbias.vglp probe dp trim_bit units=1
+xctat probe 0 xbias.vglc probe dc trim_bit units=1
 {seeds()}
 .control
 """
