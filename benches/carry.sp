@@ -3,43 +3,65 @@ carry: largest trim step at the major carries
 * carry.sp  largest trim step at the major carries
 * ---------------------------------------------------------------------------
 
-.include spice/bias.sp
 .include spice/trim_array.sp
 
 * ---------------------------------------------------------------------------
-* Bias block, every select pin on its own source
+* Corner values
 * ---------------------------------------------------------------------------
 
-vdd vdd 0 {vdd}
-vcn cn  0 0.6
-vp0  p0  0 0
-vp1  p1  0 0
-vp2  p2  0 0
-vp3  p3  0 0
-vp4  p4  0 0
-vp5  p5  0 0
-vp6  p6  0 0
-vp7  p7  0 {vdd}
-vc0  c0  0 0
-vc1  c1  0 0
-vc2  c2  0 0
-vc3  c3  0 0
-vc4  c4  0 0
-vc5  c5  0 0
-vc6  c6  0 0
-vc7  c7  0 {vdd}
-xbias vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 c0 c1 c2 c3 c4 c5 c6 c7 vdd vdd cn vbp vbn bias
+* charging node at the trip and line currents, as in the array bench
+.param vcn_trip = {vdd < 1.15 ? 0.49  : vdd < 1.25 ? 0.36  : 0.24}
+.param iline_p  = {vdd < 1.15 ? 55.6p : vdd < 1.25 ? 53.9p : 56.1p}
+.param iline_c  = {vdd < 1.15 ? 1012p : vdd < 1.25 ? 458p  : 227p}
 
-* gmin and seeds as in the DC bench
+* ---------------------------------------------------------------------------
+* Gate lines
+* ---------------------------------------------------------------------------
+
+* line diodes in the unit shape of trim_bit, as in the array bench
+vdd    vdd 0 {vdd}
+ilinep vglp 0 {iline_p}
+ilinec vglc 0 {iline_c}
+xdiodep1 diodepm vglp vdd     vdd sg13_hv_pmos w=1u l=20u m=19
+xdiodep2 vglp    vglp diodepm vdd sg13_hv_pmos w=1u l=20u m=19
+xdiodec1 diodecm vglc vdd     vdd sg13_hv_pmos w=1u l=20u m=82
+xdiodec2 vglc    vglc diodecm vdd sg13_hv_pmos w=1u l=20u m=82
+cvglp  vglp 0 30f
+cvglc  vglc 0 30f
+
+* ---------------------------------------------------------------------------
+* Arrays on the charging node, pins from sources
+* ---------------------------------------------------------------------------
+
+vcn cn 0 {vcn_trip}
+vp0 p0 0 0
+vp1 p1 0 0
+vp2 p2 0 0
+vp3 p3 0 0
+vp4 p4 0 0
+vp5 p5 0 0
+vp6 p6 0 0
+vp7 p7 0 {vdd}
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vc6 c6 0 0
+vc7 c7 0 {vdd}
+xptat vdd 0 vglp cn vdd vdd p0 p1 p2 p3 p4 p5 p6 p7 trim_array
+xctat vdd 0 vglc cn vdd vdd c0 c1 c2 c3 c4 c5 c6 c7 trim_array
+
 .option gmin=1e-15
-.nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
-.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
-.nodeset v(xbias.xref.c)=0.05
 
 * ---------------------------------------------------------------------------
-* Steps at codes 63 to 64 and 127 to 128 of each array
+* Steps 63 to 64 and 127 to 128 of each array
 * ---------------------------------------------------------------------------
 
+* Every code of a sample is solved in this one run, so both sides of a step
+* carry the same mismatch draw. The step is taken against the current at
+* the default code 128 on both arrays.
 .control
 op
 let tmp = v(vdd)
@@ -48,125 +70,41 @@ let tmp = i(vcn)
 set idef = "$&tmp"
 set worst = 0
 
-* PTAT array, 63 to 64
-alter vp0 dc = $vsup
-alter vp1 dc = $vsup
-alter vp2 dc = $vsup
-alter vp3 dc = $vsup
-alter vp4 dc = $vsup
-alter vp5 dc = $vsup
-alter vp6 dc = 0
-alter vp7 dc = 0
-op
-let tmp = i(vcn)
-set ilo = "$&tmp"
-alter vp0 dc = 0
-alter vp1 dc = 0
-alter vp2 dc = 0
-alter vp3 dc = 0
-alter vp4 dc = 0
-alter vp5 dc = 0
-alter vp6 dc = $vsup
-alter vp7 dc = 0
-op
-let step = 100 * abs(i(vcn) - $ilo) / $idef
-if step > $worst
-  set worst = "$&step"
-end
+foreach array p c
+  foreach top 6 7
+    foreach bit 0 1 2 3 4 5 6 7
+      if $bit < $top
+        alter v$array$bit dc = $vsup
+      else
+        alter v$array$bit dc = 0
+      end
+    end
+    destroy all
+    op
+    let tmp = i(vcn)
+    set below = "$&tmp"
 
-* PTAT array, 127 to 128
-alter vp0 dc = $vsup
-alter vp1 dc = $vsup
-alter vp2 dc = $vsup
-alter vp3 dc = $vsup
-alter vp4 dc = $vsup
-alter vp5 dc = $vsup
-alter vp6 dc = $vsup
-alter vp7 dc = 0
-op
-let tmp = i(vcn)
-set ilo = "$&tmp"
-alter vp0 dc = 0
-alter vp1 dc = 0
-alter vp2 dc = 0
-alter vp3 dc = 0
-alter vp4 dc = 0
-alter vp5 dc = 0
-alter vp6 dc = 0
-alter vp7 dc = $vsup
-op
-let step = 100 * abs(i(vcn) - $ilo) / $idef
-if step > $worst
-  set worst = "$&step"
-end
-alter vp0 dc = 0
-alter vp1 dc = 0
-alter vp2 dc = 0
-alter vp3 dc = 0
-alter vp4 dc = 0
-alter vp5 dc = 0
-alter vp6 dc = 0
-alter vp7 dc = $vsup
+    foreach bit 0 1 2 3 4 5 6 7
+      if $bit = $top
+        alter v$array$bit dc = $vsup
+      else
+        alter v$array$bit dc = 0
+      end
+    end
+    destroy all
+    op
+    let step = 100 * abs(i(vcn) - $below) / $idef
+    echo "step_$array$top = $&step"
+    if step > $worst
+      set worst = "$&step"
+    end
+  end
 
-* CTAT array, 63 to 64
-alter vc0 dc = $vsup
-alter vc1 dc = $vsup
-alter vc2 dc = $vsup
-alter vc3 dc = $vsup
-alter vc4 dc = $vsup
-alter vc5 dc = $vsup
-alter vc6 dc = 0
-alter vc7 dc = 0
-op
-let tmp = i(vcn)
-set ilo = "$&tmp"
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vc6 dc = $vsup
-alter vc7 dc = 0
-op
-let step = 100 * abs(i(vcn) - $ilo) / $idef
-if step > $worst
-  set worst = "$&step"
+  foreach bit 0 1 2 3 4 5 6
+    alter v$array$bit dc = 0
+  end
+  alter v{$array}7 dc = $vsup
 end
-
-* CTAT array, 127 to 128
-alter vc0 dc = $vsup
-alter vc1 dc = $vsup
-alter vc2 dc = $vsup
-alter vc3 dc = $vsup
-alter vc4 dc = $vsup
-alter vc5 dc = $vsup
-alter vc6 dc = $vsup
-alter vc7 dc = 0
-op
-let tmp = i(vcn)
-set ilo = "$&tmp"
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vc6 dc = 0
-alter vc7 dc = $vsup
-op
-let step = 100 * abs(i(vcn) - $ilo) / $idef
-if step > $worst
-  set worst = "$&step"
-end
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vc6 dc = 0
-alter vc7 dc = $vsup
 
 echo "carry_step_pct = $worst"
 .endc

@@ -1,6 +1,6 @@
 v {xschem version=3.4.6 file_version=1.2
 * ---------------------------------------------------------------------------
-* trim_bit.sch  binary-weighted mirror bit, switched at its gate
+* trim_bit.sch  binary-weighted mirror bit with a drain switch
 * ---------------------------------------------------------------------------
 }
 G {}
@@ -8,30 +8,25 @@ K {}
 V {}
 S {.param units=1}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MBIT l=270u w=0.15u ng=1 m=\{units\} model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l1 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 320 -30 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {units of 40 um2, weight 2^k from the units parameter} 370 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 90 0 0 {name=MPASS l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 90 0 0 {name=l5 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 60 0 1 {name=l6 sig_type=std_logic lab=vgl}
-C {lab_pin.sym} 20 120 0 1 {name=l7 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 20 90 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {NMOS pass, its gate sees only vdd - vgl when on, so it draws no tunnelling current from the line} 70 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -210 0 0 {name=MOFF1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -210 0 0 {name=l9 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 -240 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -180 0 1 {name=l11 sig_type=std_logic lab=mo}
-C {lab_pin.sym} 20 -210 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {pulls the gate to vdd when off} 70 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=MOFF2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -90 0 0 {name=l13 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 -120 0 1 {name=l14 sig_type=std_logic lab=mo}
-C {lab_pin.sym} 20 -60 0 1 {name=l15 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 20 -90 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {stacked, its off current would reach the line} 70 -100 0 0 0.2 0.2 {}
+T {Mirror units} 0 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -690 0 0 {name=MUNIT1 l=20u w=1u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -690 0 0 {name=l1 sig_type=std_logic lab=vgl}
+C {lab_pin.sym} 20 -720 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -660 0 1 {name=l3 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 20 -690 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -570 0 0 {name=MUNIT2 l=20u w=1u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -570 0 0 {name=l21 sig_type=std_logic lab=vgl}
+C {lab_pin.sym} 20 -600 0 1 {name=l22 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 20 -540 0 1 {name=l23 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 20 -570 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {unit of 40 um2 as two 1u by 20u in series, thick oxide so the line sees no gate current. The 1u width halves the drain charge of a 2u unit; one stack with m = 2^k a bit} 70 -640 0 0 0.2 0.2 {}
+T {Drain switch} 0 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -210 0 0 {name=MSW l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -210 0 0 {name=l5 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 -240 0 1 {name=l6 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 20 -210 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {thick oxide, so a selected bit adds no gate current to cn (a minimum sg13_lv switch adds 2 pA at ff_hot). Source on cn; 4u wide for 30 mV at 1.6 nA at ss_cold} 70 -220 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=vgl}
