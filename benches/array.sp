@@ -104,6 +104,19 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 set enlow = "$&worst"
 
+* early in a stage the charging node sits lower and the off switches leak
+* more, so code 0 is also taken at half the trip voltage (recorded)
+let tmp = v(cn) / 2
+set vhalf = "$&tmp"
+let tmp = v(cn)
+set vtrip = "$&tmp"
+alter vcn dc = $vhalf
+destroy all
+op
+let tmp = i(vcn)
+set izerohalf = "$&tmp"
+alter vcn dc = $vtrip
+
 alter vp7 dc = $vsup
 destroy all
 op
@@ -121,10 +134,12 @@ let lsbp = ($iptat - $izero) / 128
 let lsbc = ($ictat - $izero) / 128
 let lsb = min(lsbp, lsbc)
 let code0_lsb = abs($izero) / lsb
+let code0_half_lsb = abs($izerohalf) / lsb
 let i_code0_pa = $izero * 1e12
 let lsb_ptat_pa = lsbp * 1e12
 let lsb_ctat_pa = lsbc * 1e12
 echo "code0_lsb = $&code0_lsb"
+echo "code0_half_lsb = $&code0_half_lsb"
 echo "i_code0_pa = $&i_code0_pa"
 echo "lsb_ptat_pa = $&lsb_ptat_pa"
 echo "lsb_ctat_pa = $&lsb_ctat_pa"
