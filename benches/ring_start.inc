@@ -17,7 +17,7 @@
 
 * seeds of the reference loop
 .nodeset v(xtop.xbias.gn)=0.15 v(xtop.xbias.gnc)=0.28 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}
-.nodeset v(xtop.xbias.vglp)={vdd - 0.2} v(xtop.xbias.vglc)={vdd - 0.25}
+.nodeset v(xtop.xbias.vglp)={vdd - 0.4} v(xtop.xbias.vglc)={vdd - 0.4}
 .nodeset v(xtop.xbias.xref.c)=0.05
 
 * token in stage 1, every load empty

@@ -52,14 +52,19 @@ C {lab_pin.sym} 420 -360 0 1 {name=l26 sig_type=std_logic lab=vglc}
 C {lab_pin.sym} 420 -300 0 1 {name=l27 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 420 -330 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {cascode against the supply} 470 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=MDC l=270u w=0.15u ng=1 m=82 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -450 0 0 {name=MDCA l=20u w=1u ng=1 m=82 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -450 0 0 {name=l29 sig_type=std_logic lab=vglc}
 C {lab_pin.sym} 420 -480 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -420 0 1 {name=l31 sig_type=std_logic lab=vglc}
+C {lab_pin.sym} 420 -420 0 1 {name=l31 sig_type=std_logic lab=dc_stack}
 C {lab_pin.sym} 420 -450 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {82 array units, about 6 pA each at 27 C} 470 -460 0 0 0.2 0.2 {}
+T {82 array units, thick oxide like the units} 470 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=gp}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=gpc}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=vglc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -450 0 0 {name=MDCB l=20u w=1u ng=1 m=82 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -450 0 0 {name=lMDCb1 sig_type=std_logic lab=vglc}
+C {lab_pin.sym} 720 -480 0 1 {name=lMDCb2 sig_type=std_logic lab=dc_stack}
+C {lab_pin.sym} 720 -420 0 1 {name=lMDCb3 sig_type=std_logic lab=vglc}
+C {lab_pin.sym} 720 -450 0 1 {name=lMDCb4 sig_type=std_logic lab=vdd}

@@ -100,12 +100,12 @@ C {lab_pin.sym} 920 -420 0 1 {name=l57 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 920 -450 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {start-up device, long so its off current stays below 10 pA} 970 -460 0 0 0.2 0.2 {}
 T {PTAT array gate line} 1200 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -450 0 0 {name=MDP l=270u w=0.15u ng=1 m=19 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -450 0 0 {name=MDPA l=20u w=1u ng=1 m=19 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -450 0 0 {name=l59 sig_type=std_logic lab=vglp}
 C {lab_pin.sym} 1220 -480 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 -420 0 1 {name=l61 sig_type=std_logic lab=vglp}
+C {lab_pin.sym} 1220 -420 0 1 {name=l61 sig_type=std_logic lab=dp_stack}
 C {lab_pin.sym} 1220 -450 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {19 array units, about 6 pA each at 27 C} 1270 -460 0 0 0.2 0.2 {}
+T {19 array units, thick oxide like the units} 1270 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -330 0 0 {name=MSPC l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -330 0 0 {name=l63 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 1220 -360 0 1 {name=l64 sig_type=std_logic lab=vglp}
@@ -208,3 +208,8 @@ C {opin.sym} -400 -460 0 0 {name=p8 lab=gpc}
 C {opin.sym} -400 -440 0 0 {name=p9 lab=vglp}
 C {opin.sym} -400 -420 0 0 {name=p10 lab=vbp}
 C {opin.sym} -400 -400 0 0 {name=p11 lab=vbn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -450 0 0 {name=MDPB l=20u w=1u ng=1 m=19 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -450 0 0 {name=lMDPb1 sig_type=std_logic lab=vglp}
+C {lab_pin.sym} 2420 -480 0 1 {name=lMDPb2 sig_type=std_logic lab=dp_stack}
+C {lab_pin.sym} 2420 -420 0 1 {name=lMDPb3 sig_type=std_logic lab=vglp}
+C {lab_pin.sym} 2420 -450 0 1 {name=lMDPb4 sig_type=std_logic lab=vdd}
