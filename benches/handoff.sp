@@ -54,11 +54,11 @@ save v(vdd) v(tick) v(xtop.token1) v(xtop.xring.token2) v(xtop.xring.token3)
 + v(xtop.xring.tokenb1) v(xtop.xring.tokenb2) v(xtop.xring.tokenb3)
 + v(xtop.xring.tokenb4) v(xtop.xring.tokenb5) v(xtop.xring.tokenb6)
 + v(xtop.xring.tokenb7) v(xtop.xring.tokenb8) v(xtop.xring.tokenb9)
-if supply < 1.15
-  option rshunt=1e12
-end
++ v(xtop.xring.xstage1.trip) v(xtop.xring.xstage2.trip) v(xtop.xring.xstage3.trip)
++ v(xtop.xring.xstage4.trip) v(xtop.xring.xstage5.trip) v(xtop.xring.xstage6.trip)
++ v(xtop.xring.xstage7.trip) v(xtop.xring.xstage8.trip) v(xtop.xring.xstage9.trip) v(xtop.cn)
 stop when v(tick) < 0.3
-tran 10u 30m 0 1u
+tran 10u 30m 0 20u
 let round = 1
 while round <= 3
   delete all
@@ -152,6 +152,39 @@ foreach polarity 1 0
     echo "overlap_tokenb_max_us = $&overlap_max_us"
   end
 end
+
+* charging node: break before make
+* When the tokenb output of stage k+1 falls through vdd/2, its steering
+* switch turns on. The steering switch of stage k must be off by then, with
+* its gate (the trip output of stage k) at or above its source (cn).
+let breaks = 0
+let vsg_max = -10
+let h = 1
+while h <= 27
+  let this = h - 1 - 9 * floor((h - 1) / 9) + 1
+  let next = this - 9 * floor(this / 9) + 1
+  let count = floor((h - 1) / 9) + 1
+  set old_stage = "$&this"
+  set new_stage = "$&next"
+  let started = -1
+  let gate = -1
+  let source = 10
+  meas tran started when v(xtop.xring.tokenb{$new_stage})=half fall=$&count
+  if started > 0
+    meas tran gate find v(xtop.xring.xstage{$old_stage}.trip) at=$&started
+    meas tran source find v(xtop.cn) at=$&started
+  end
+  if (started > 0) & (gate >= source)
+    let breaks = breaks + 1
+  end
+  if source - gate > vsg_max
+    let vsg_max = source - gate
+  end
+  let h = h + 1
+end
+let steer_vsg_max_mv = vsg_max * 1e3
+echo "steer_breaks = $&breaks"
+echo "steer_vsg_max_mv = $&steer_vsg_max_mv"
 
 * period at full code, from the last whole period
 * The new code reaches the arrays only when the por releases, and the

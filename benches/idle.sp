@@ -65,9 +65,8 @@ cpin    tick   0 50f
 * Operating point with the token in stage 1
 * ---------------------------------------------------------------------------
 
-* Every node carries 50 fF and steps are limited to 1 us, because Newton
-* diverges at a hand-off without both.
-.option cshunt=50f gmin=1e-15
+* Simulator options as in the ring runs (benches/ring_start.inc).
+.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
 
 * seeds of the reference loop
 .nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
@@ -82,7 +81,7 @@ save v(vdd) i(vamp_bias) i(vamp_ring) i(vamp_por) i(vamp_driver) v(por_b) v(xrin
 * Stage 1 is stopped before its trip, because a hand-off inside the window
 * would add the switching charge to the idle current.
 stop when v(xring.xstage1.sense) < 0.9
-tran 10u 1m 0 1u
+tran 10u 1m 0 20u
 delete all
 
 * ---------------------------------------------------------------------------

@@ -37,16 +37,36 @@ ctick tick 0 50f
 * ---------------------------------------------------------------------------
 * Operating point
 * ---------------------------------------------------------------------------
-* Same gmin and reference seeds as benches/ring_start.inc, without its por_b
-* hold, so the por sits in its own released state and only the no-token
-* detector can set stage 1. Every node carries 50 fF and abstol is 10 fA,
-* because with 20 fF or the default abstol the run stops with "timestep too
-* small" at the first hand-offs. With the default gmin of 1e-12 the
+* Same simulator options and reference seeds as benches/ring_start.inc,
+* without its por_b hold, so the por sits in its own released state and only
+* the no-token detector can set stage 1. With the default gmin of 1e-12 the
 * operating point fails and the transient operating point that replaces it
 * starts from power-on.
 
-.option cshunt=50f gmin=1e-15 abstol=1e-14
-.csparam supply={vdd}
+.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
+
+* The first steps after the .ic state are held to 0.5 us by the corners
+* of a source that drives only its own resistor. With the 20 us step limit
+* alone, the zero-token run stopped at its first time point.
+vpace pace 0 pwl(
++ 0u 0 0.5u 0.001 1u 0 1.5u 0.001 2u 0 2.5u 0.001 3u 0 3.5u 0.001
++ 4u 0 4.5u 0.001 5u 0 5.5u 0.001 6u 0 6.5u 0.001 7u 0 7.5u 0.001
++ 8u 0 8.5u 0.001 9u 0 9.5u 0.001 10u 0 10.5u 0.001 11u 0 11.5u 0.001
++ 12u 0 12.5u 0.001 13u 0 13.5u 0.001 14u 0 14.5u 0.001 15u 0 15.5u 0.001
++ 16u 0 16.5u 0.001 17u 0 17.5u 0.001 18u 0 18.5u 0.001 19u 0 19.5u 0.001
++ 20u 0 20.5u 0.001 21u 0 21.5u 0.001 22u 0 22.5u 0.001 23u 0 23.5u 0.001
++ 24u 0 24.5u 0.001 25u 0 25.5u 0.001 26u 0 26.5u 0.001 27u 0 27.5u 0.001
++ 28u 0 28.5u 0.001 29u 0 29.5u 0.001 30u 0 30.5u 0.001 31u 0 31.5u 0.001
++ 32u 0 32.5u 0.001 33u 0 33.5u 0.001 34u 0 34.5u 0.001 35u 0 35.5u 0.001
++ 36u 0 36.5u 0.001 37u 0 37.5u 0.001 38u 0 38.5u 0.001 39u 0 39.5u 0.001
++ 40u 0 40.5u 0.001 41u 0 41.5u 0.001 42u 0 42.5u 0.001 43u 0 43.5u 0.001
++ 44u 0 44.5u 0.001 45u 0 45.5u 0.001 46u 0 46.5u 0.001 47u 0 47.5u 0.001
++ 48u 0 48.5u 0.001 49u 0 49.5u 0.001 50u 0 50.5u 0.001 51u 0 51.5u 0.001
++ 52u 0 52.5u 0.001 53u 0 53.5u 0.001 54u 0 54.5u 0.001 55u 0 55.5u 0.001
++ 56u 0 56.5u 0.001 57u 0 57.5u 0.001 58u 0 58.5u 0.001 59u 0 59.5u 0.001
++ 60u 0 )
+rpace pace 0 1k
+
 .nodeset v(xtop.xbias.gn)=0.15 v(xtop.xbias.gnc)=0.28 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}
 .nodeset v(xtop.xbias.vglp)={vdd - 0.2} v(xtop.xbias.vglc)={vdd - 0.25}
 .nodeset v(xtop.xbias.xref.c)=0.05
@@ -77,37 +97,30 @@ ctick tick 0 50f
 * ---------------------------------------------------------------------------
 * A token count of 0 always counts as a fault. A count of 2 or more counts
 * only when it lasts longer than half a stage, so the overlap of a normal
-* make-before-break hand-off, which lasts above 100 us with the starved
-* gates, is not taken for a second token.
+* make-before-break hand-off is not taken for a second token.
 
 .control
 save v(vdd) v(tick) v(xtop.por_b) v(xtop.xring.occupied) v(xtop.xring.startb)
-+ v(xtop.xring.xstage1.steerb) v(xtop.xring.xstage1.q) v(xtop.xring.xstage5.q)
++ v(xtop.xring.xstage1.q) v(xtop.xring.xstage5.q)
 + v(xtop.token1) v(xtop.xring.token5)
 + v(xtop.xring.tokenb1) v(xtop.xring.tokenb2) v(xtop.xring.tokenb3)
 + v(xtop.xring.tokenb4) v(xtop.xring.tokenb5) v(xtop.xring.tokenb6)
 + v(xtop.xring.tokenb7) v(xtop.xring.tokenb8) v(xtop.xring.tokenb9)
-
-if supply < 1.15
-  option rshunt=1e12
-end
 
 foreach tokens 0 2
 
 * zero: restored token, end of stage 1, one whole period
 * two: end of stage 1, surviving token, end of its stage 1
 * The first stop of the zero-token run waits for 50 us, until tick has
-* settled, because a resume on its rising edge stopped the run at tt with
-* "timestep too small". The step is limited to 0.5 us. With 1 us the ff_hot
-* run held a count other than one for a whole period after the restore and
-* ran at 3.95 ms instead of 5.70 ms.
+* settled, because a resume on its rising edge stopped an earlier cut of the
+* run with "timestep too small".
   delete all
   if $tokens = 0
     stop when time > 50u when v(tick) > 0.8
   else
     stop when v(tick) < 0.3
   end
-  tran 10u 40m 0 0.5u
+  tran 10u 40m 0 20u
   delete all
   if $tokens = 0
     stop when v(tick) < 0.3
@@ -146,9 +159,7 @@ foreach tokens 0 2
     echo "start of run with $tokens tokens differs from the .ic state, no figure"
   end
 
-* Tokens are counted on tokenb, as the no-token detector sees them. At
-* vdd/2 the token output of the old stage falls about 0.6 us before that of
-* the new stage rises, so a count on token reads zero at every hand-off.
+* Tokens are counted on tokenb, as the no-token detector sees them.
   let count = (v(xtop.xring.tokenb1) lt half) + (v(xtop.xring.tokenb2) lt half)
   let count = count + (v(xtop.xring.tokenb3) lt half) + (v(xtop.xring.tokenb4) lt half)
   let count = count + (v(xtop.xring.tokenb5) lt half) + (v(xtop.xring.tokenb6) lt half)
@@ -196,7 +207,7 @@ foreach tokens 0 2
   echo "run with $tokens tokens: $&sim_ms ms simulated, last fault ends at $&recovered_ms ms, longest count other than 1 $&overlap_us us"
 
   if $tokens = 0
-    meas tran charging when v(xtop.xring.xstage1.steerb)=half fall=1
+    meas tran charging when v(xtop.xring.tokenb1)=half fall=1
     if charging > recovered
       let recovered = charging
     end

@@ -42,21 +42,42 @@ ctick tick 0 50f
 
 .control
 save v(tick) v(vdd) v(xtop.cn) i(vdd)
-if supply < 1.15
-  option rshunt=1e12
-end
-stop when v(tick) < 0.3
-tran 10u 40m 0 1u
-delete all
-stop when v(tick) > 0.8
-resume
-delete all
-stop when v(tick) < 0.3
-resume
-rusage all
 
-let half = v(vdd)[0] / 2
-set half = "$&half"
+* A run that a hand-off stops with "timestep too small" is repeated with the
+* truncation tolerance at trtol=1 and a shorter step limit. Whether a
+* hand-off converges with the kit's PSP model rests on rounding. The post
+* script adds up the time points and CPU seconds of every attempt.
+set done = 0
+set attempts = 0
+foreach limit 50u 20u 5u
+  if $done = 0
+    let attempts = $attempts + 1
+    set attempts = "$&attempts"
+    if $attempts > 1
+      reset
+      option trtol=1
+    end
+    delete all
+    stop when v(tick) < 0.3
+    tran 10u 40m 0 $limit
+    delete all
+    stop when v(tick) > 0.8
+    resume
+    delete all
+    stop when v(tick) < 0.3
+    resume
+    rusage all
+    let half = v(vdd)[0] / 2
+    set half = "$&half"
+    let edges = -1
+    meas tran edges when v(tick)=$half fall=2
+    if edges > 0
+      set done = 1
+    end
+  end
+end
+echo "ring_attempts = $attempts"
+
 meas tran first  when v(tick)=$half fall=1
 meas tran second when v(tick)=$half fall=2
 meas tran cnmax max v(xtop.cn) from=first to=second

@@ -2,17 +2,15 @@
 * ring_start.inc  operating point of the whole circuit with one token
 * ---------------------------------------------------------------------------
 
-* Every node carries 50 fF to ground, abstol is 10 fA and steps are limited
-* to 1 us. Without these, Newton diverges at a hand-off and ngspice retries
-* from the diverged values of the OSDI devices until "timestep too small".
+* Every node carries 50 fF to ground and the truncation tolerance is cut to
+* trtol=3. The kit's PSP model has no voltage limiting, so a Newton step that
+* meets a switching node with little charge can run away, and ngspice then
+* retries every shorter step from the diverged values. The shunt charge and
+* the tighter tolerance keep the steps short from the onset of each hand-off,
+* while the ramps between hand-offs run at the step limit of the decks.
 * With the default gmin the operating point fails, and the transient
 * operating point that replaces it ignores every .ic below.
-.option cshunt=50f gmin=1e-15 abstol=1e-14
-
-* The transient stopped at ss_cold without 1 TOhm shunts on every node, so
-* each deck sets rshunt in .control when the supply is low. The shunts draw
-* about 1.3 nA and shorten the period by about 0.7 %, so they stay off
-* elsewhere.
+.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
 .csparam supply={vdd}
 
 * seeds of the reference loop

@@ -37,9 +37,10 @@ xbias vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
 + ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd por_b cn vbp vbn bias
 
 * Both are low for the operating point, which sets stage 1 and clears
-* stage 2, and rise together as the ring's own start would.
+* stage 2. The start pulse ends 3 us after por_b rises, as in the ring, where
+* it ends only once stage 1 reports its token to the no-token detector.
 vpor   por_b  0 pwl(0 0 2u 0 3u {vdd})
-vstart startb 0 pwl(0 0 2u 0 3u {vdd})
+vstart startb 0 pwl(0 0 5u 0 6u {vdd})
 
 * ---------------------------------------------------------------------------
 * Stages 1 and 2 as in the ring
@@ -71,11 +72,8 @@ vq xprobe.q 0 0
 * Simulator settings
 * ---------------------------------------------------------------------------
 
-* Every node carries 50 fF, as in the ring runs, without which Newton diverges
-* at the hand-off.
-* Steps are limited to 0.2 us here, because at 1 us Newton can land a stage
-* latch in its other state within one step at the trip (token lost at 27 C).
-.option cshunt=50f gmin=1e-15
+* Simulator options as in the ring runs (benches/ring_start.inc).
+.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
 
 * seeds of the reference loop
 .nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
@@ -83,7 +81,7 @@ vq xprobe.q 0 0
 .nodeset v(xbias.xref.c)=0.05
 
 .control
-save v(vdd) v(xstage1.q) v(tripb1) v(xstage2.steerb) v(cn)
+save v(vdd) v(xstage1.q) v(tripb1) v(tokenb2) v(cn)
 
 * ---------------------------------------------------------------------------
 * Ramp of stage 1 to the hand-off, at three temperatures
@@ -91,13 +89,13 @@ save v(vdd) v(xstage1.q) v(tripb1) v(xstage2.steerb) v(cn)
 
 foreach t 0 27 70
   option temp = $t
-  stop when v(xstage2.steerb) < 0.3
-  tran 10u 4m 0 0.2u
+  stop when v(tokenb2) < 0.3
+  tran 10u 4m 0 20u
   delete all
   let half = v(vdd)[0] / 2
   meas tran ttrip when v(tripb1)=half fall=1
   meas tran vtrip find v(xstage1.q) when v(tripb1)=half fall=1
-  meas tran tsteer when v(xstage2.steerb)=half fall=1
+  meas tran tsteer when v(tokenb2)=half fall=1
   let vtrip_mv = vtrip * 1e3
   let thand_us = (tsteer - ttrip) * 1e6
   let ramp_v_per_ms = vtrip / (ttrip - 3e-6) * 1e-3

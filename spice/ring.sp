@@ -8,18 +8,18 @@
 * Stages
 * ----------------------------------------------------------------------------
 * Stage k is set by the trip of stage k-1 and reset by the token of stage k+1.
-* The start pulse sets stage 1 and clears stages 2 to 8, and stage 9 is
-* cleared by stage 1 itself, so a second token dies within one period.
+* The start pulse sets stage 1 and clears stages 2 to 8. The trip of stage 1
+* clears stages 3 to 9, so a second token dies at the next end of stage 1.
 
 xstage1 vdd vss vbp cn startb  tokenb2 vdd    por_b token1 tokenb1 tripb1 stage
 xstage2 vdd vss vbp cn tripb1  tokenb3 startb vdd   token2 tokenb2 tripb2 stage
-xstage3 vdd vss vbp cn tripb2  tokenb4 startb vdd   token3 tokenb3 tripb3 stage
-xstage4 vdd vss vbp cn tripb3  tokenb5 startb vdd   token4 tokenb4 tripb4 stage
-xstage5 vdd vss vbp cn tripb4  tokenb6 startb vdd   token5 tokenb5 tripb5 stage
-xstage6 vdd vss vbp cn tripb5  tokenb7 startb vdd   token6 tokenb6 tripb6 stage
-xstage7 vdd vss vbp cn tripb6  tokenb8 startb vdd   token7 tokenb7 tripb7 stage
-xstage8 vdd vss vbp cn tripb7  tokenb9 startb vdd   token8 tokenb8 tripb8 stage
-xstage9 vdd vss vbp cn tripb8  tokenb1 vdd    vdd   token9 tokenb9 tripb9 stage
+xstage3 vdd vss vbp cn tripb2  tokenb4 farb   vdd   token3 tokenb3 tripb3 stage
+xstage4 vdd vss vbp cn tripb3  tokenb5 farb   vdd   token4 tokenb4 tripb4 stage
+xstage5 vdd vss vbp cn tripb4  tokenb6 farb   vdd   token5 tokenb5 tripb5 stage
+xstage6 vdd vss vbp cn tripb5  tokenb7 farb   vdd   token6 tokenb6 tripb6 stage
+xstage7 vdd vss vbp cn tripb6  tokenb8 farb   vdd   token7 tokenb7 tripb7 stage
+xstage8 vdd vss vbp cn tripb7  tokenb9 farb   vdd   token8 tokenb8 tripb8 stage
+xstage9 vdd vss vbp cn tripb8  tokenb1 tripb1 vdd   token9 tokenb9 tripb9 stage
 
 * ----------------------------------------------------------------------------
 * No-token detector
@@ -63,7 +63,21 @@ xstart_n3 start_stack2 por_b    vss          vss sg13_lv_nmos w=0.15u l=0.13u $ 
 
 xstartb_supply startb_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u           $ starving source, about 3 nA
 xstartb_p      startb start startb_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
-xstartb_na     startb start startb_stack  vss sg13_lv_nmos w=0.15u l=0.13u $ stacked against ff_hot leakage
-xstartb_nb     startb_stack start vss     vss sg13_lv_nmos w=0.15u l=0.13u $ stacked against ff_hot leakage
+xstartb_n      startb start vss           vss sg13_hv_nmos w=0.3u l=0.45u  $ thick oxide against ff_hot leakage
+
+* ----------------------------------------------------------------------------
+* Clear of stages 3 to 9
+* ----------------------------------------------------------------------------
+* farb = startb and tripb1
+
+xfar_supply far_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u            $ starving source, about 3 nA
+xfar_p1     far startb far_supply vdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum gate area
+xfar_p2     far tripb1 far_supply vdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum gate area
+xfar_n1     far startb far_stack  vss sg13_lv_nmos w=0.15u l=0.13u   $ series stack
+xfar_n2     far_stack tripb1 vss  vss sg13_lv_nmos w=0.15u l=0.13u   $ series stack
+
+xfarb_supply farb_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u          $ starving source, about 3 nA
+xfarb_p      farb far farb_supply vdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum gate area
+xfarb_n      farb far vss         vss sg13_hv_nmos w=0.3u l=0.45u    $ thick oxide against ff_hot leakage
 
 .ends ring

@@ -22,18 +22,12 @@ C {lab_pin.sym} 740 30 0 1 {name=l6 sig_type=std_logic lab=supply_first}
 C {lab_pin.sym} 740 90 0 1 {name=l7 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 740 60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {minimum gate area} 660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 60 0 0 {name=MNFIRSTA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 60 0 0 {name=MNFIRST l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 60 0 0 {name=l9 sig_type=std_logic lab=token}
 C {lab_pin.sym} 1160 30 0 1 {name=l10 sig_type=std_logic lab=middle}
-C {lab_pin.sym} 1160 90 0 1 {name=l11 sig_type=std_logic lab=stack_first}
+C {lab_pin.sym} 1160 90 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 60 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {stacked against ff_hot leakage} 1080 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=MNFIRSTB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 60 0 0 {name=l13 sig_type=std_logic lab=token}
-C {lab_pin.sym} 1580 30 0 1 {name=l14 sig_type=std_logic lab=stack_first}
-C {lab_pin.sym} 1580 90 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 60 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {stacked against ff_hot leakage} 1500 110 0 0 0.2 0.2 {}
+T {thick oxide against ff_hot leakage} 1080 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MSLAST l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 260 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 230 0 1 {name=l18 sig_type=std_logic lab=vdd}
