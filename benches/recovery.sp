@@ -111,16 +111,18 @@ foreach tokens 0 2
 
 * zero: restored token, end of stage 1, one whole period
 * two: end of stage 1, surviving token, end of its stage 1
-* The first stop of the zero-token run waits for 50 us, until tick has
-* settled, because a resume on its rising edge stopped an earlier cut of the
-* run with "timestep too small".
+* The first stop of the zero-token run waits for 30 us, until tick has
+* settled, and inside the paced first steps. Steps are limited to 5 us. With
+* 20 us, or with the first stop at 50 us, the restored token was lost at the
+* first resume at tt, because Newton landed the latch of stage 1 in its other
+* state within one step, and a first stop at 70 us stopped the run.
   delete all
   if $tokens = 0
-    stop when time > 50u when v(tick) > 0.8
+    stop when time > 30u when v(tick) > 0.8
   else
     stop when v(tick) < 0.3
   end
-  tran 10u 40m 0 20u
+  tran 10u 40m 0 5u
   delete all
   if $tokens = 0
     stop when v(tick) < 0.3

@@ -11,7 +11,6 @@
 * With the default gmin the operating point fails, and the transient
 * operating point that replaces it ignores every .ic below.
 .option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
-.csparam supply={vdd}
 
 * seeds of the reference loop
 .nodeset v(xtop.xbias.gn)=0.15 v(xtop.xbias.gnc)=0.28 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}

@@ -8,8 +8,11 @@
 * Stages
 * ----------------------------------------------------------------------------
 * Stage k is set by the trip of stage k-1 and reset by the token of stage k+1.
-* The start pulse sets stage 1 and clears stages 2 to 8. The trip of stage 1
-* clears stages 3 to 9, so a second token dies at the next end of stage 1.
+* The start pulse sets stage 1 and clears stages 2 to 8. Stages 3 to 9 are
+* held clear while stage 2 charges, so a second token dies at the next end of
+* stage 1. A clear pulse from the trip of stage 1 alone was not enough,
+* because two tokens four stages apart trip together and the set pulse of
+* the other token outlasted it.
 
 xstage1 vdd vss vbp cn startb  tokenb2 vdd    por_b token1 tokenb1 tripb1 stage
 xstage2 vdd vss vbp cn tripb1  tokenb3 startb vdd   token2 tokenb2 tripb2 stage
@@ -19,7 +22,7 @@ xstage5 vdd vss vbp cn tripb4  tokenb6 farb   vdd   token5 tokenb5 tripb5 stage
 xstage6 vdd vss vbp cn tripb5  tokenb7 farb   vdd   token6 tokenb6 tripb6 stage
 xstage7 vdd vss vbp cn tripb6  tokenb8 farb   vdd   token7 tokenb7 tripb7 stage
 xstage8 vdd vss vbp cn tripb7  tokenb9 farb   vdd   token8 tokenb8 tripb8 stage
-xstage9 vdd vss vbp cn tripb8  tokenb1 tripb1 vdd   token9 tokenb9 tripb9 stage
+xstage9 vdd vss vbp cn tripb8  tokenb1 charge2b vdd  token9 tokenb9 tripb9 stage
 
 * ----------------------------------------------------------------------------
 * No-token detector
@@ -53,7 +56,7 @@ xdetect_n9 detect_stack8 tokenb9 vss           vss sg13_lv_nmos w=0.15u l=0.13u 
 * ----------------------------------------------------------------------------
 * start = trip of stage 9, or no token, or power-on reset
 
-xstart_supply start_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u          $ starving source, about 3 nA
+xstart_supply start_supply vbp vdd vdd sg13_lv_pmos w=8u l=1u          $ about 12 nA, start high within the trip pulse
 xstart_p1 start tripb9   start_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
 xstart_p2 start occupied start_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
 xstart_p3 start por_b    start_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
@@ -68,15 +71,22 @@ xstartb_n      startb start vss           vss sg13_hv_nmos w=0.3u l=0.45u  $ thi
 * ----------------------------------------------------------------------------
 * Clear of stages 3 to 9
 * ----------------------------------------------------------------------------
-* farb = startb and tripb1
+* charge2b = not (token2 and tripb2), low while stage 2 charges
+* farb = startb and charge2b
 
-xfar_supply far_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u            $ starving source, about 3 nA
-xfar_p1     far startb far_supply vdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum gate area
-xfar_p2     far tripb1 far_supply vdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum gate area
-xfar_n1     far startb far_stack  vss sg13_lv_nmos w=0.15u l=0.13u   $ series stack
-xfar_n2     far_stack tripb1 vss  vss sg13_lv_nmos w=0.15u l=0.13u   $ series stack
+xcharge2b_supply charge2b_supply vbp vdd vdd sg13_lv_pmos w=8u l=1u          $ about 12 nA, releases the clear within the trip pulse
+xcharge2b_p1     charge2b token2 charge2b_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xcharge2b_p2     charge2b tripb2 charge2b_supply vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
+xcharge2b_n1     charge2b token2 charge2b_stack  vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
+xcharge2b_n2     charge2b_stack tripb2 vss       vss sg13_lv_nmos w=0.15u l=0.13u $ series stack
 
-xfarb_supply farb_supply vbp vdd vdd sg13_lv_pmos w=2u l=1u          $ starving source, about 3 nA
+xfar_supply far_supply vbp vdd vdd sg13_lv_pmos w=8u l=1u              $ about 12 nA
+xfar_p1     far startb   far_supply vdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum gate area
+xfar_p2     far charge2b far_supply vdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum gate area
+xfar_n1     far startb   far_stack  vss sg13_lv_nmos w=0.15u l=0.13u   $ series stack
+xfar_n2     far_stack charge2b vss  vss sg13_lv_nmos w=0.15u l=0.13u   $ series stack
+
+xfarb_supply farb_supply vbp vdd vdd sg13_lv_pmos w=8u l=1u          $ about 12 nA, stage 3 released within its set pulse
 xfarb_p      farb far farb_supply vdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum gate area
 xfarb_n      farb far vss         vss sg13_hv_nmos w=0.3u l=0.45u    $ thick oxide against ff_hot leakage
 
