@@ -23,8 +23,7 @@ DEFAULT   = (128, 128)
 TARGET_MS = 10.0
 LOW_END   = 0.76
 COLD, ROOM, HOT = 0.0, 27.0, 70.0
-LOW_SUPPLY = 1.15
-STEP_LIMIT = 1e-6
+STEP_LIMIT = 50e-6
 
 
 # ---------------------------------------------------------------------------
@@ -207,17 +206,7 @@ def codes_for_current(share, units, current):
 # Ring transients
 # ---------------------------------------------------------------------------
 
-def shunts(process, supply):
-    """1 TOhm shunts on every node, only for ss at 1.1 V.
-
-    The shunts draw about 1.3 nA from the supply in all and shorten the
-    period by about 0.7 %, so they are set only for the one case whose
-    transient stopped without them, where no supply current is read.
-    """
-    return "option rshunt=1e12" if process == "ss" and supply < LOW_SUPPLY else ""
-
-
-def ring_body(ptat, ctat, stop, process, supply, step=STEP_LIMIT, method="gear"):
+def ring_body(ptat, ctat, stop, step=STEP_LIMIT, trtol=None):
     """Whole circuit from its operating point with the token in stage 1.
 
     The run stops at the second end of stage 1, so it covers one period and
@@ -230,8 +219,7 @@ xtop  vdd 0 {PIN_LIST} tick spantick
 ctick tick 0 50f
 .include {ROOT / "benches/ring_start.inc"}
 .control
-{shunts(process, supply)}
-option method={method}
+{f"option trtol={trtol}" if trtol else ""}
 save v(tick) v(xtop.cn) i(vdd)
 stop when v(tick) < 0.3
 tran 10u {stop} 0 {step}
@@ -257,17 +245,16 @@ class RingRun:
 def ring_period(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring"):
     """Period (s) between two ends of stage 1, and the supply current averaged over it.
 
-    A run that stops with "timestep too small" is repeated with trapezoidal
-    integration, and then with gear and half the step limit. Whether a
-    hand-off converges with the kit's PSP model rests on rounding, and runs
-    that stopped passed with either setting.
+    A run that stops with "timestep too small" is repeated with trtol=1 and
+    a 20 us step limit, and then with a 5 us limit, as the ring bench does.
+    Whether a hand-off converges with the kit's PSP model rests on rounding.
     """
     workdir = corner.workdir / name
     supply = float(corner.vdd if vdd is None else vdd)
     title = f"ring at codes {ptat} and {ctat}"
-    settings = [("gear", STEP_LIMIT), ("trap", STEP_LIMIT), ("gear", STEP_LIMIT / 2)]
-    for retries, (method, step) in enumerate(settings):
-        body = ring_body(ptat, ctat, 4 * expected, corner.process, supply, step=step, method=method)
+    settings = [(STEP_LIMIT, None), (20e-6, 1), (5e-6, 1)]
+    for retries, (step, trtol) in enumerate(settings):
+        body = ring_body(ptat, ctat, 4 * expected, step=step, trtol=trtol)
         try:
             run(deck(corner, title, body, temp=temp, vdd=vdd), workdir, name if retries == 0 else f"{name}_retry{retries}")
             break

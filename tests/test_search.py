@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_search.py  repeat of a stopped ring run
+# test_search.py  repeat of a stopped ring run and code choice
 # ---------------------------------------------------------------------------
 
 import numpy as np
@@ -24,14 +24,14 @@ def ring_waveform(names):
 
 @pytest.fixture
 def runs(monkeypatch):
-    """Records the method and step limit of each ring deck and fails the first ones with the given message."""
+    """Records the trtol and step limit of each ring deck and fails the first ones with the given message."""
     calls = []
 
     def fake_run(deck_text, workdir, name, **options):
         lines = deck_text.splitlines()
         step = next(line.split()[-1] for line in lines if line.startswith("tran "))
-        method = next(line.split("=")[-1] for line in lines if line.startswith("option method="))
-        calls.append((name, method, float(step)))
+        trtol = next((line.split("=")[-1] for line in lines if line.startswith("option trtol=")), "")
+        calls.append((name, trtol, float(step)))
         if len(calls) <= fake_run.failures:
             raise SimulationError(fake_run.message)
 
@@ -46,21 +46,20 @@ def test_clean_run_is_not_repeated(tmp_path, runs):
     calls, _ = runs
     result = search.ring_period(corner(tmp_path), 128, 128, PERIOD)
     assert [call[0] for call in calls] == ["ring"]
-    assert calls[0][1] == "gear"
+    assert calls[0][1] == ""
     assert result.retries == 0
     assert result.period == pytest.approx(PERIOD, rel=1e-3)
     assert result.supply_current == pytest.approx(8e-9, rel=2e-3)
 
 
-def test_timestep_stop_repeats_with_trap_then_half_step(tmp_path, runs):
+def test_timestep_stop_repeats_with_shorter_steps(tmp_path, runs):
     calls, fake_run = runs
     fake_run.message = 'ring.sp: doAnalyses: TRAN:  Timestep too small; time = 0.00114597: trouble with node "gp"'
     fake_run.failures = 2
     result = search.ring_period(corner(tmp_path), 128, 128, PERIOD)
     assert [call[0] for call in calls] == ["ring", "ring_retry1", "ring_retry2"]
-    assert [call[1] for call in calls] == ["gear", "trap", "gear"]
-    assert calls[1][2] == pytest.approx(calls[0][2])
-    assert calls[2][2] == pytest.approx(calls[0][2] / 2)
+    assert [call[1] for call in calls] == ["", "1", "1"]
+    assert calls[0][2] > calls[1][2] > calls[2][2]
     assert result.retries == 2
 
 

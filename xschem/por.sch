@@ -55,15 +55,9 @@ C {lab_pin.sym} 1580 230 0 1 {name=l28 sig_type=std_logic lab=supply_last}
 C {lab_pin.sym} 1580 290 0 1 {name=l29 sig_type=std_logic lab=por_b}
 C {lab_pin.sym} 1580 260 0 1 {name=l30 sig_type=std_logic lab=vdd}
 T {minimum gate area} 1500 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=MNLASTA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 460 0 0 {name=MNLAST l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 460 0 0 {name=l31 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 320 430 0 1 {name=l32 sig_type=std_logic lab=por_b}
-C {lab_pin.sym} 320 490 0 1 {name=l33 sig_type=std_logic lab=stack_last}
+C {lab_pin.sym} 320 490 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 460 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {stacked against ff_hot leakage} 240 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 460 0 0 {name=MNLASTB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 460 0 0 {name=l35 sig_type=std_logic lab=middle}
-C {lab_pin.sym} 740 430 0 1 {name=l36 sig_type=std_logic lab=stack_last}
-C {lab_pin.sym} 740 490 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 460 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {stacked against ff_hot leakage} 660 510 0 0 0.2 0.2 {}
+T {thick oxide, one device with no floating stack node, leaks as little as a stack} 240 510 0 0 0.2 0.2 {}
