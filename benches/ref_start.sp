@@ -13,44 +13,54 @@ ref_start: reference settling after a 10 us supply ramp
 vdd  vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vpor por 0 dc {vdd} pwl(0 0 20u 0 21u {vdd})
 vcn  cn  0 0.6
-xbias vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 por cn vbp vbn bias
+xbias vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 por cn vbp bias
 
-* ring bias loads
+* ring bias load
 xmp 0 vbp vdd vdd sg13_lv_pmos w=1u l=10u
-xmn vdd vbn 0 0 sg13_lv_nmos w=1u l=10u
 
-* Currents of a few picoamperes need abstol and chgtol well below their
-* defaults. With the defaults the run stops at the start-up edge.
-.option abstol=1e-14 vntol=1e-7 chgtol=1e-17
-
-* seeds of the running state, for the separate operating point
-.nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
-.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
-.nodeset v(xbias.xref.c)=0.05
+* Running hold, released by a DC sweep of hold from 1 S to 1e-20 S so that
+* every operating point is a continuation from the running state
+vhold  hold 0 0
+bhold1 xbias.gn        0 i = (v(xbias.gn) - 0.17) * pow(10, -v(hold))
+bhold2 xbias.gnc       0 i = (v(xbias.gnc) - 0.3) * pow(10, -v(hold))
+bhold3 xbias.gp        0 i = (v(xbias.gp) - v(vdd) + 0.28) * pow(10, -v(hold))
+bhold4 xbias.gpc       0 i = (v(xbias.gpc) - v(vdd) + 0.57) * pow(10, -v(hold))
+bhold5 xbias.vglp      0 i = (v(xbias.vglp) - v(vdd) + 0.2) * pow(10, -v(hold))
+bhold6 xbias.vglc      0 i = (v(xbias.vglc) - v(vdd) + 0.25) * pow(10, -v(hold))
+bhold7 xbias.xref.c    0 i = (v(xbias.xref.c) - v(vdd)) * pow(10, -v(hold))
+bhold8 xbias.xctat.n2  0 i = (v(xbias.xctat.n2) - 0.26) * pow(10, -v(hold))
+bhold9 xbias.xctat.n1  0 i = (v(xbias.xctat.n1) - 0.12) * pow(10, -v(hold))
+.nodeset v(xbias.gn)=0.17 v(xbias.gnc)=0.3 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
+.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25} v(xbias.xref.c)={vdd}
 
 * ---------------------------------------------------------------------------
 * Settling time
 * ---------------------------------------------------------------------------
 
 * The R_P voltage is proportional to the reference current. Its running
-* value comes from an operating point at full supply, seeded in the running
-* state and checked to lie within a factor of two of the design value of
-* n V_T ln(K), about 23 mV. Settling counts against that value, so a
-* reference that stays dead or stuck at part of its current never counts as
-* settled.
+* value comes from an operating point at full supply, reached by releasing
+* the running hold step by step so that no point needs ngspice's transient
+* fallback, and checked to lie within a factor of two of its typical 20 mV.
+* Settling counts against that value, so a reference that stays dead or
+* stuck at part of its current never counts as settled.
 .control
 option gmin=1e-15
-op
-let vrun = v(xbias.xref.vr)
+dc vhold 0 20 0.5
+let vrun = v(xbias.xref.vr)[length(v(xbias.xref.vr)) - 1]
 let vrun_mv = vrun * 1e3
 echo "vr_running_mv = $&vrun_mv"
 set vrun = "$&vrun"
-option gmin=1e-12
+
+* Currents of a few picoamperes need abstol and chgtol well below their
+* defaults. With the defaults the run stops at the start-up edge, and with
+* them the DC sweep above does not converge.
+option gmin=1e-12 abstol=1e-14 vntol=1e-7 chgtol=1e-17
 
 * The operating point of the transient takes the DC values of the sources,
 * so they are set to their values at t = 0.
 alter vdd dc = 0
 alter vpor dc = 0
+alter vhold dc = 40
 save v(xbias.xref.vr)
 tran 20u 30m 0 20u
 let vr = v(xbias.xref.vr)
@@ -65,7 +75,7 @@ let settle = (tlast - 10u) * 1e3
 if settle < 0
   let settle = 0
 end
-if ($vrun < 11.5m) | ($vrun > 46m)
+if ($vrun < 10m) | ($vrun > 40m)
   echo "running operating point off its design value: R_P holds $vrun V"
   let settle = 1e3
 end

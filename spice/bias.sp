@@ -3,15 +3,15 @@
 * ---------------------------------------------------------------------------
 
 .subckt bias vdd vss ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
-+ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 load por_b cn vbp vbn
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 load por_b cn vbp
 
 * ---------------------------------------------------------------------------
 * Reference and CTAT generator
 * ---------------------------------------------------------------------------
 
-* The pair and cascode gate pins of ref_core are loop break points for the
-* loop bench, so they are joined here.
-xref  vdd vss gn gn gnc gnc gp gpc vglp vbp vbn ref_core
+* The pair and cascode gate pins and the start-up drain of ref_core are
+* break points for the loop and start-up benches, so they are joined here.
+xref  vdd vss gn gn gnc gnc gp gpc gnc vglp vbp ref_core
 xctat vdd vss gp gpc vglc ctat_gen
 
 * ---------------------------------------------------------------------------
@@ -33,8 +33,7 @@ cvglp vglp vss 30f
 cvglc vglc vss 30f
 * charging node, 400 um across both arrays
 ccn   cn   vss 40f
-* ring bias lines, 200 um to the ring
+* ring bias line, 200 um to the ring
 cvbp  vbp  vss 20f
-cvbn  vbn  vss 20f
 
 .ends bias

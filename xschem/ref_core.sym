@@ -40,13 +40,13 @@ L 4 80 20 100 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=gpc dir=out}
 T {gpc} 75 14 0 1 0.2 0.2 {}
 L 4 80 40 100 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=vglp dir=out}
-T {vglp} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=sd dir=inout}
+T {sd} 75 34 0 1 0.2 0.2 {}
 L 4 80 60 100 60 {}
-B 5 97.5 57.5 102.5 62.5 {name=vbp dir=out}
-T {vbp} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=vglp dir=out}
+T {vglp} 75 54 0 1 0.2 0.2 {}
 L 4 80 80 100 80 {}
-B 5 97.5 77.5 102.5 82.5 {name=vbn dir=out}
-T {vbn} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=vbp dir=out}
+T {vbp} 75 74 0 1 0.2 0.2 {}
 T {@name} -80 -40 0 0 0.2 0.2 {}
 T {@symname} -80 125 0 0 0.2 0.2 {}
