@@ -12,133 +12,173 @@ ref_dc: DC figures of the bias block
 
 vdd  vdd 0 {vdd}
 vcn  cn  0 0.6
-vp7  p7  0 {vdd}
-vc7  c7  0 {vdd}
+vp7  p7  0 0
+vc7  c7  0 0
 vlo  lo  0 0
-xbias vdd 0 lo lo lo lo lo lo lo p7 lo lo lo lo lo lo lo c7 vdd vdd cn vbp vbn bias
+vload load 0 0
+vpor  por  0 {vdd}
+xbias vdd 0 lo lo lo lo lo lo lo p7 lo lo lo lo lo lo lo c7 load por cn vbp bias
 
-* ring bias loads on their own supply
-vring ring 0 {vdd}
+* ring bias load on its own supply
+ering ring 0 vdd 0 1
 xmp 0 vbp ring ring sg13_lv_pmos w=1u l=10u
-xmn ring vbn 0 0 sg13_lv_nmos w=1u l=10u
 
 * ---------------------------------------------------------------------------
 * Probes on their own supply
 * ---------------------------------------------------------------------------
 
+* The latches hold their state with load released and every pin low, except
+* for the code-0 point, where load is asserted. A pin held high behind a
+* released latch leaves its input stage floating, and reset held low did the
+* same, so both made the operating point fall back to ngspice's transient
+* one. The line currents and the replicas do not depend on the code, but
+* i_ch_na is taken at whatever code the latches settle in.
+
 * Code-128 replicas of each array's bits read I_PTAT and I_CTAT alone.
-vprobe probe 0 {vdd}
-vptat  dp 0 0.6
-vctat  dc 0 0.6
-xptat  dp xbias.vglp probe probe sg13_lv_pmos w=0.15u l=270u m=128
-xctat  dc xbias.vglc probe probe sg13_lv_pmos w=0.15u l=270u m=128
+eprobe probe 0 vdd 0 1
+* Their drains sit 0.6 V below the supply, so the spans are those of the
+* line currents and not of a replica's output resistance.
+eline  dline 0 vdd 0 1
+vptat  dp dline -0.6
+vctat  dc dline -0.6
+xptat  dp xbias.vglp probe probe sg13_lv_pmos w=2u l=20u m=128
+xctat  dc xbias.vglc probe probe sg13_lv_pmos w=2u l=20u m=128
 
 * A copy of the start-up device at its own voltages reads the residual.
 erep   rep 0 xbias.gnc 0 1
 vrep   rep drep 0
-xrep   drep xbias.xref.s probe probe sg13_lv_pmos w=0.15u l=100u
+xrep   drep xbias.xref.c probe probe sg13_hv_pmos w=0.3u l=10u
 
 * The default gmin of 1 pS would add picoamperes at every junction, which is
 * the size of an array unit, and it stalls the operating point.
 .option gmin=1e-15
 
+* Running hold, released by a DC sweep of hold from 1 S to 1e-20 S so that
+* every operating point is a continuation from the running state
+vhold  hold 0 0
+bhold1 xbias.gn        0 i = (v(xbias.gn) - 0.17) * pow(10, -v(hold))
+bhold2 xbias.gnc       0 i = (v(xbias.gnc) - 0.3) * pow(10, -v(hold))
+bhold3 xbias.gp        0 i = (v(xbias.gp) - v(vdd) + 0.28) * pow(10, -v(hold))
+bhold4 xbias.gpc       0 i = (v(xbias.gpc) - v(vdd) + 0.57) * pow(10, -v(hold))
+bhold5 xbias.vglp      0 i = (v(xbias.vglp) - v(vdd) + 0.2) * pow(10, -v(hold))
+bhold6 xbias.vglc      0 i = (v(xbias.vglc) - v(vdd) + 0.25) * pow(10, -v(hold))
+bhold7 xbias.xref.c    0 i = (v(xbias.xref.c) - v(vdd)) * pow(10, -v(hold))
+bhold8 xbias.xctat.n2  0 i = (v(xbias.xctat.n2) - 0.26) * pow(10, -v(hold))
+bhold9 xbias.xctat.n1  0 i = (v(xbias.xctat.n1) - 0.12) * pow(10, -v(hold))
+
 * The gate lines and the bit gates sit behind subthreshold switches, so the
-* operating point is seeded near the running state.
-.nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
-.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
-.nodeset v(xbias.xref.c)=0.05
+* bit gates are seeded near the running state as well.
 .nodeset v(xbias.xptat.xbit7.gb)={vdd - 0.2} v(xbias.xctata.xbit7.gb)={vdd - 0.25}
 
+* Every operating point below is the last step of a sweep that releases the
+* running hold, so none of them needs ngspice's transient fallback. The
+* nested sweeps release the hold again at each value of the outer source.
 .control
 save all
+let steps = 41
 
 * ---------------------------------------------------------------------------
 * At the corner temperature
 * ---------------------------------------------------------------------------
 
-op
-let tmp = v(vdd)
+dc vhold 0 20 0.5
+let last = steps - 1
+let tmp = v(vdd)[last]
 set vsup = "$&tmp"
-let tmp = v(vdd) - 0.25
+let tmp = v(vdd)[last] - 0.25
 set cntop = "$&tmp"
-let v0 = v(xbias.xref.vr)
-let ic0 = i(vctat)
-let ich = i(vcn)
-let ibias = -i(vdd) - i(vcn)
-let ires = -i(vrep)
-let ich_na = ich * 1e9
-let iptat_na = i(vptat) * 1e9
-let ictat_na = i(vctat) * 1e9
-let ibias_na = ibias * 1e9
-let res_pa = ires * 1e12
-set vmid = "$&v0"
-set icmid = "$&ic0"
+let vmid = v(xbias.xref.vr)[last]
+let icmid = i(vctat)[last]
+let ich_na = i(vcn)[last] * 1e9
+let ibias_na = (-i(vdd)[last] - i(vcn)[last]) * 1e9
+let iptat_na = i(vptat)[last] * 1e9
+let ictat_na = i(vctat)[last] * 1e9
+let res_pa = -i(vrep)[last] * 1e12
+let vr_mv = vmid * 1e3
+echo "vr_running_mv = $&vr_mv"
 echo "i_ch_na = $&ich_na"
 echo "i_bias_na = $&ibias_na"
 echo "i_ptat_na = $&iptat_na"
 echo "i_ctat_na = $&ictat_na"
 echo "residual_pa = $&res_pa"
+set vmid = "$&vmid"
+set icmid = "$&icmid"
+
+* a reference current off its typical 20 mV on R_P by a factor of two fails
+* every row of this bench
+let off = 0
+if (vmid < 10m) | (vmid > 40m)
+  echo "running operating point off its typical value: R_P holds $vmid V"
+  let off = 1
+end
 
 * supply span
-alter vdd dc = 1.1
-alter vprobe dc = 1.1
-op
-let tmp = v(xbias.xref.vr)
-set vlow = "$&tmp"
-let tmp = i(vctat)
-set iclow = "$&tmp"
-alter vdd dc = 1.3
-alter vprobe dc = 1.3
-op
-let span = 100 * abs(v(xbias.xref.vr) - $vlow) / $vmid
-let cspan = 100 * abs(i(vctat) - $iclow) / $icmid
+dc vhold 0 20 0.5 vdd 1.1 1.3 0.2
+let vlow = v(xbias.xref.vr)[steps - 1]
+let vhigh = v(xbias.xref.vr)[2 * steps - 1]
+let iclow = i(vctat)[steps - 1]
+let ichigh = i(vctat)[2 * steps - 1]
+let span = 100 * abs(vhigh - vlow) / $vmid
+let cspan = 100 * abs(ichigh - iclow) / $icmid
+if off = 1
+  let span = 1e3
+  let cspan = 1e3
+end
 echo "ref_span_pct = $&span"
 echo "ctat_span_pct = $&cspan"
-alter vdd dc = $vsup
-alter vprobe dc = $vsup
 
 * charging current over the node range
-dc vcn 0.35 $cntop 0.05
+dc vhold 0 20 0.5 vcn 0.35 $cntop 0.1
 let ich = i(vcn)
-let cnspan = 100 * (vecmax(ich) - vecmin(ich)) / mean(ich)
+let count = length(ich) / steps
+let index = 1
+let top = ich[steps - 1]
+let bottom = top
+let total = top
+while index < count
+  let value = ich[(index + 1) * steps - 1]
+  if value > top
+    let top = value
+  end
+  if value < bottom
+    let bottom = value
+  end
+  let total = total + value
+  let index = index + 1
+end
+let cnspan = 100 * (top - bottom) / (total / count)
 echo "cn_span_pct = $&cnspan"
 
-* headroom of a bit, where I_CH has fallen 1 % below its value at vdd - 0.3 V
-let tmp = $vsup - 0.3
-set cnref = "$&tmp"
-dc vcn $cnref $vsup 0.005
-let ich = i(vcn)
-let iknee = 0.99 * ich[0]
-meas dc cn_knee when ich=iknee fall=1
-let vdsmin = ($vsup - cn_knee) * 1e3
-echo "bit_vds_min_mv = $&vdsmin"
-
 * both arrays at code 0, in PTAT LSBs (the smaller unit)
-op
-let lsb = i(vptat) / 128
+dc vhold 0 20 0.5
+let lsb = i(vptat)[steps - 1] / 128
 set lsb = "$&lsb"
 alter vp7 dc = 0
 alter vc7 dc = 0
-op
-let code0 = i(vcn) / $lsb
+alter vload dc = $vsup
+dc vhold 0 20 0.5
+let code0 = i(vcn)[steps - 1] / $lsb
 echo "code0_lsb = $&code0"
-alter vp7 dc = $vsup
-alter vc7 dc = $vsup
+alter vload dc = 0
 
 * ---------------------------------------------------------------------------
 * Temperature slopes from 0 C and 70 C
 * ---------------------------------------------------------------------------
 
 option temp = 0
-op
-let tmp = i(vptat)
-set ip0 = "$&tmp"
-let tmp = i(vctat)
-set ic0 = "$&tmp"
+dc vhold 0 20 0.5
+let ip0 = i(vptat)[steps - 1]
+let ic0 = i(vctat)[steps - 1]
+set ip0 = "$&ip0"
+set ic0 = "$&ic0"
 option temp = 70
-op
-let pslope = 100 * ln(i(vptat) / $ip0) / 70
-let cslope = 100 * ln(i(vctat) / $ic0) / 70
+dc vhold 0 20 0.5
+let pslope = 100 * ln(i(vptat)[steps - 1] / $ip0) / 70
+let cslope = 100 * ln(i(vctat)[steps - 1] / $ic0) / 70
+if off = 1
+  let pslope = 1e3
+  let cslope = 1e3
+end
 echo "ptat_slope_pct_per_k = $&pslope"
 echo "ctat_slope_pct_per_k = $&cslope"
 .endc

@@ -13,12 +13,12 @@ vdd vdd 0 {vdd}
 vac ac 0 dc 0 ac 1
 
 * main loop, broken at the gate of the K device
-xmain vdd 0 gnm gkm gncm gncm gpm gpcm vglpm vbpm vbnm ref_core
+xmain vdd 0 gnm gkm gncm gncm gpm gpcm gncm vglpm vbpm ref_core
 lmain gnm gkm 1T
 cmain ac  gkm 1
 
 * cascode loop, broken at the gate of M2C
-xcas vdd 0 gnk gnk gnck gkck gpk gpck vglpk vbpk vbnk ref_core
+xcas vdd 0 gnk gnk gnck gkck gpk gpck gnck vglpk vbpk ref_core
 lcas gnck gkck 1T
 ccas ac   gkck 1
 

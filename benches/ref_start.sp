@@ -76,7 +76,7 @@ if settle < 0
   let settle = 0
 end
 if ($vrun < 10m) | ($vrun > 40m)
-  echo "running operating point off its design value: R_P holds $vrun V"
+  echo "running operating point off its typical value: R_P holds $vrun V"
   let settle = 1e3
 end
 if abs(vfinal / $vrun - 1) > 0.05

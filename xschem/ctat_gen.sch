@@ -74,7 +74,7 @@ C {lab_pin.sym} 20 840 0 1 {name=l46 sig_type=std_logic lab=md1_4}
 C {lab_pin.sym} 20 900 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 870 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {Channel and drain hold} 500 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 0 {name=MDC l=20u w=2u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 0 {name=MDC l=20u w=2u ng=1 m=150 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -450 0 0 {name=l49 sig_type=std_logic lab=vglc}
 C {lab_pin.sym} 520 -480 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -420 0 1 {name=l51 sig_type=std_logic lab=vglc}

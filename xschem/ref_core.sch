@@ -177,12 +177,12 @@ C {lab_pin.sym} 720 360 0 1 {name=l121 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 720 330 0 1 {name=l122 sig_type=std_logic lab=vdd}
 T {thick oxide, so its gate draws nothing from c and it leaks femtoamperes} 770 320 0 0 0.2 0.2 {}
 T {PTAT array gate line} 1200 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -450 0 0 {name=MDP l=20u w=2u ng=1 m=19 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -450 0 0 {name=MDP l=20u w=2u ng=1 m=57 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -450 0 0 {name=l123 sig_type=std_logic lab=vglp}
 C {lab_pin.sym} 1220 -480 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -420 0 1 {name=l125 sig_type=std_logic lab=vglp}
 C {lab_pin.sym} 1220 -450 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {19 array units} 1270 -460 0 0 0.2 0.2 {}
+T {57 array units, about 2.9 pA each} 1270 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -330 0 0 {name=MSPC l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -330 0 0 {name=l127 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 1220 -360 0 1 {name=l128 sig_type=std_logic lab=vglp}
