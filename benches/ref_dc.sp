@@ -74,8 +74,12 @@ bhold9 xbias.xctat.n1  0 i = (v(xbias.xctat.n1) - 0.12) * pow(10, -v(hold))
 * running hold, so none of them needs ngspice's transient fallback. The
 * nested sweeps release the hold again at each value of the outer source.
 .control
-save all
+save all @n.xbias.xctat.xmc.nsg13_lv_nmos[ids] @n.xbias.xref.xmspc.nsg13_lv_nmos[ids]
 let steps = 41
+
+* The CTAT and PTAT line currents are read in the cascodes that feed the two
+* line diodes, and their slopes come from the line_slope bench. The code-128 replicas add their own drain leakage, which at
+* ff_hot is several times the line current, so they are printed only.
 
 * ---------------------------------------------------------------------------
 * At the corner temperature
@@ -83,16 +87,19 @@ let steps = 41
 
 dc vhold 0 20 0.5
 let last = steps - 1
+
 let tmp = v(vdd)[last]
 set vsup = "$&tmp"
 let tmp = v(vdd)[last] - 0.25
 set cntop = "$&tmp"
 let vmid = v(xbias.xref.vr)[last]
-let icmid = i(vctat)[last]
+let icmid = @n.xbias.xctat.xmc.nsg13_lv_nmos[ids][last]
 let ich_na = i(vcn)[last] * 1e9
 let ibias_na = (-i(vdd)[last] - i(vcn)[last]) * 1e9
 let iptat_na = i(vptat)[last] * 1e9
 let ictat_na = i(vctat)[last] * 1e9
+let ctat_line_na = icmid * 1e9
+let ptat_line_na = @n.xbias.xref.xmspc.nsg13_lv_nmos[ids][last] * 1e9
 let res_pa = -i(vrep)[last] * 1e12
 let vr_mv = vmid * 1e3
 echo "vr_running_mv = $&vr_mv"
@@ -100,27 +107,29 @@ echo "i_ch_na = $&ich_na"
 echo "i_bias_na = $&ibias_na"
 echo "i_ptat_na = $&iptat_na"
 echo "i_ctat_na = $&ictat_na"
+echo "ctat_line_na = $&ctat_line_na"
+echo "ptat_line_na = $&ptat_line_na"
 echo "residual_pa = $&res_pa"
 set vmid = "$&vmid"
 set icmid = "$&icmid"
 
 * a reference current off its typical 20 mV on R_P by a factor of two fails
 * every row of this bench
-let off = 0
+set off = 0
 if (vmid < 10m) | (vmid > 40m)
   echo "running operating point off its typical value: R_P holds $vmid V"
-  let off = 1
+  set off = 1
 end
 
 * supply span
 dc vhold 0 20 0.5 vdd 1.1 1.3 0.2
 let vlow = v(xbias.xref.vr)[steps - 1]
 let vhigh = v(xbias.xref.vr)[2 * steps - 1]
-let iclow = i(vctat)[steps - 1]
-let ichigh = i(vctat)[2 * steps - 1]
+let iclow = @n.xbias.xctat.xmc.nsg13_lv_nmos[ids][steps - 1]
+let ichigh = @n.xbias.xctat.xmc.nsg13_lv_nmos[ids][2 * steps - 1]
 let span = 100 * abs(vhigh - vlow) / $vmid
 let cspan = 100 * abs(ichigh - iclow) / $icmid
-if off = 1
+if $off = 1
   let span = 1e3
   let cspan = 1e3
 end
@@ -161,26 +170,6 @@ let code0 = i(vcn)[steps - 1] / $lsb
 echo "code0_lsb = $&code0"
 alter vload dc = 0
 
-* ---------------------------------------------------------------------------
-* Temperature slopes from 0 C and 70 C
-* ---------------------------------------------------------------------------
-
-option temp = 0
-dc vhold 0 20 0.5
-let ip0 = i(vptat)[steps - 1]
-let ic0 = i(vctat)[steps - 1]
-set ip0 = "$&ip0"
-set ic0 = "$&ic0"
-option temp = 70
-dc vhold 0 20 0.5
-let pslope = 100 * ln(i(vptat)[steps - 1] / $ip0) / 70
-let cslope = 100 * ln(i(vctat)[steps - 1] / $ic0) / 70
-if off = 1
-  let pslope = 1e3
-  let cslope = 1e3
-end
-echo "ptat_slope_pct_per_k = $&pslope"
-echo "ctat_slope_pct_per_k = $&cslope"
 .endc
 
 .end
