@@ -14,14 +14,14 @@ array: static figures of both trim arrays on the charging node
 * supply of each corner. The arrays are judged on their own lines, so a
 * change in ref_core or ctat_gen does not move these figures.
 .param vcn_trip = {vdd < 1.15 ? 0.49  : vdd < 1.25 ? 0.36  : 0.24}
-.param iline_p  = {vdd < 1.15 ? 55.6p : vdd < 1.25 ? 53.9p : 56.1p}
-.param iline_c  = {vdd < 1.15 ? 1012p : vdd < 1.25 ? 458p  : 227p}
+.param iline_p  = {vdd < 1.15 ? 59p   : vdd < 1.25 ? 118p  : 175p}
+.param iline_c  = {vdd < 1.15 ? 1110p : vdd < 1.25 ? 456p  : 167p}
 
 * ---------------------------------------------------------------------------
 * Gate lines
 * ---------------------------------------------------------------------------
 
-* Line diodes in the unit shape of trim_bit, 19 and 82 units as in ref_core
+* Line diodes in the unit shape of trim_bit, 38 and 100 units as in ref_core
 * and ctat_gen. The gate current of a line is the sink current less the
 * diode's drain current.
 vdd    vdd 0 {vdd}
@@ -29,10 +29,10 @@ ilinep sinkp 0 {iline_p}
 ilinec sinkc 0 {iline_c}
 vsinkp vglp sinkp 0
 vsinkc vglc sinkc 0
-xdiodep1 diodepm vglp vdd    vdd sg13_hv_pmos w=1u l=20u m=19
-xdiodep2 diodep  vglp diodepm vdd sg13_hv_pmos w=1u l=20u m=19
-xdiodec1 diodecm vglc vdd    vdd sg13_hv_pmos w=1u l=20u m=82
-xdiodec2 diodec  vglc diodecm vdd sg13_hv_pmos w=1u l=20u m=82
+xdiodep1 diodepm vglp vdd    vdd sg13_hv_pmos w=1u l=20u m=38
+xdiodep2 diodep  vglp diodepm vdd sg13_hv_pmos w=1u l=20u m=38
+xdiodec1 diodecm vglc vdd    vdd sg13_hv_pmos w=1u l=20u m=100
+xdiodec2 diodec  vglc diodecm vdd sg13_hv_pmos w=1u l=20u m=100
 vdiodep diodep vglp 0
 vdiodec diodec vglc 0
 cvglp  vglp 0 30f

@@ -11,8 +11,8 @@ code_charge: charge released into the charging node by a code change
 
 * charging node at the trip and line currents, as in the array bench
 .param vcn_trip = {vdd < 1.15 ? 0.49  : vdd < 1.25 ? 0.36  : 0.24}
-.param iline_p  = {vdd < 1.15 ? 55.6p : vdd < 1.25 ? 53.9p : 56.1p}
-.param iline_c  = {vdd < 1.15 ? 1012p : vdd < 1.25 ? 458p  : 227p}
+.param iline_p  = {vdd < 1.15 ? 59p   : vdd < 1.25 ? 118p  : 175p}
+.param iline_c  = {vdd < 1.15 ? 1110p : vdd < 1.25 ? 456p  : 167p}
 .param tchange  = 20u
 .param tedge    = 10n
 
@@ -23,10 +23,10 @@ code_charge: charge released into the charging node by a code change
 vdd     vdd 0 {vdd}
 ilinep  vglp 0 {iline_p}
 ilinec  vglc 0 {iline_c}
-xdiodep1 diodepm vglp vdd     vdd sg13_hv_pmos w=1u l=20u m=19
-xdiodep2 vglp    vglp diodepm vdd sg13_hv_pmos w=1u l=20u m=19
-xdiodec1 diodecm vglc vdd     vdd sg13_hv_pmos w=1u l=20u m=82
-xdiodec2 vglc    vglc diodecm vdd sg13_hv_pmos w=1u l=20u m=82
+xdiodep1 diodepm vglp vdd     vdd sg13_hv_pmos w=1u l=20u m=38
+xdiodep2 vglp    vglp diodepm vdd sg13_hv_pmos w=1u l=20u m=38
+xdiodec1 diodecm vglc vdd     vdd sg13_hv_pmos w=1u l=20u m=100
+xdiodec2 vglc    vglc diodecm vdd sg13_hv_pmos w=1u l=20u m=100
 cvglp   vglp 0 30f
 cvglc   vglc 0 30f
 

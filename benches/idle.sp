@@ -44,8 +44,8 @@ rc7 ctat7 high 10k
 * ---------------------------------------------------------------------------
 
 xbias vdd_bias 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
-+ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd_bias por_b cn vbp vbn bias
-xring   vdd_ring   0 cn vbp vbn por_b token1 ring
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd_bias por_b cn vbp bias
+xring   vdd_ring   0 cn vbp por_b token1 ring
 xpor    vdd_por    0 vbp por_b por
 xdriver vdd_driver 0 vbp token1 tick driver
 
@@ -55,7 +55,6 @@ xdriver vdd_driver 0 vbp token1 tick driver
 
 ccn     cn     0 40f
 cvbp    vbp    0 40f
-cvbn    vbn    0 20f
 cpor_b  por_b  0 20f
 ctoken1 token1 0 5f
 ctick   tick   0 10f
@@ -70,8 +69,8 @@ cpin    tick   0 50f
 
 * seeds of the reference loop
 .nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
-.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
-.nodeset v(xbias.xref.c)=0.05
+.nodeset v(xbias.vglp)={vdd - 0.4} v(xbias.vglc)={vdd - 0.4}
+.nodeset v(xbias.xref.c)={vdd}
 
 .ic v(por_b)=0
 

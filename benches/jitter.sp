@@ -37,9 +37,8 @@ rc7 ctat7 high 10k
 * ---------------------------------------------------------------------------
 
 xbias vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
-+ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd vdd cn vbp vbn bias
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd vdd cn vbp bias
 cvbp vbp 0 40f
-cvbn vbn 0 20f
 
 * ---------------------------------------------------------------------------
 * Charging node at the trip point
@@ -81,8 +80,8 @@ vtrip_hold xprobe.trip 0 0
 
 * seeds of the reference loop
 .nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
-.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
-.nodeset v(xbias.xref.c)=0.05
+.nodeset v(xbias.vglp)={vdd - 0.4} v(xbias.vglc)={vdd - 0.4}
+.nodeset v(xbias.xref.c)={vdd}
 
 .control
 save all

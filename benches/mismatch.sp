@@ -15,7 +15,7 @@ vcn   cn  0 0.4 ac 0
 vp7   p7  0 {vdd}
 vc7   c7  0 {vdd}
 vlo   lo  0 0
-xbias vdd 0 lo lo lo lo lo lo lo p7 lo lo lo lo lo lo lo c7 vdd vdd cn vbp vbn bias
+xbias vdd 0 lo lo lo lo lo lo lo p7 lo lo lo lo lo lo lo c7 vdd vdd cn vbp bias
 
 * ---------------------------------------------------------------------------
 * Nine stages holding the token, charging node from a source
@@ -65,8 +65,22 @@ vhold9 xs9.trip 0 0
 * ---------------------------------------------------------------------------
 
 .nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
-.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
-.nodeset v(xbias.xref.c)=0.05
+.nodeset v(xbias.vglp)={vdd - 0.4} v(xbias.vglc)={vdd - 0.4}
+.nodeset v(xbias.xref.c)={vdd}
+
+* Running hold of the reference, as in ref_dc, released by a DC sweep of
+* vhold. The AC runs and the trip sweep keep it on at vhold = 0, where it
+* holds the bias core at its seeded point and the stages see none of it.
+vhold  hold 0 0
+bhold1 xbias.gn        0 i = (v(xbias.gn) - 0.17) * pow(10, -v(hold))
+bhold2 xbias.gnc       0 i = (v(xbias.gnc) - 0.3) * pow(10, -v(hold))
+bhold3 xbias.gp        0 i = (v(xbias.gp) - v(vdd) + 0.28) * pow(10, -v(hold))
+bhold4 xbias.gpc       0 i = (v(xbias.gpc) - v(vdd) + 0.57) * pow(10, -v(hold))
+bhold5 xbias.vglp      0 i = (v(xbias.vglp) - v(vdd) + 0.4) * pow(10, -v(hold))
+bhold6 xbias.vglc      0 i = (v(xbias.vglc) - v(vdd) + 0.4) * pow(10, -v(hold))
+bhold7 xbias.xref.c    0 i = (v(xbias.xref.c) - v(vdd)) * pow(10, -v(hold))
+bhold8 xbias.xctat.n2  0 i = (v(xbias.xctat.n2) - 0.26) * pow(10, -v(hold))
+bhold9 xbias.xctat.n1  0 i = (v(xbias.xctat.n1) - 0.12) * pow(10, -v(hold))
 
 * ---------------------------------------------------------------------------
 * Period estimate
@@ -78,12 +92,13 @@ vhold9 xs9.trip 0 0
 * top level's wire to the ring is left out.
 .control
 option gmin=1e-15
-op
-let vrun = v(xbias.xref.vr)
-let ich = i(vcn)
+dc vhold 0 20 0.5
+let last = length(v(vdd)) - 1
+let vrun = v(xbias.xref.vr)[last]
+let ich = i(vcn)[last]
 set vrun = "$&vrun"
 set ich = "$&ich"
-let vbias = v(vbp)
+let vbias = v(vbp)[last]
 set vbias = "$&vbias"
 alter vbps dc = $vbias
 let vrun_mv = vrun * 1e3

@@ -68,8 +68,8 @@ vpace pace 0 pwl(
 rpace pace 0 1k
 
 .nodeset v(xtop.xbias.gn)=0.15 v(xtop.xbias.gnc)=0.28 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}
-.nodeset v(xtop.xbias.vglp)={vdd - 0.2} v(xtop.xbias.vglc)={vdd - 0.25}
-.nodeset v(xtop.xbias.xref.c)=0.05
+.nodeset v(xtop.xbias.vglp)={vdd - 0.4} v(xtop.xbias.vglc)={vdd - 0.4}
+.nodeset v(xtop.xbias.xref.c)={vdd}
 
 * token latches, stages 1 and 5 set by one and five
 .param one=0 five=0

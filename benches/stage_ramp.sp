@@ -34,7 +34,7 @@ rc7 ctat7 high 10k
 * ---------------------------------------------------------------------------
 
 xbias vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
-+ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd por_b cn vbp vbn bias
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd por_b cn vbp bias
 
 * Both are low for the operating point, which sets stage 1 and clears
 * stage 2. The start pulse ends 3 us after por_b rises, as in the ring, where
@@ -56,7 +56,6 @@ xstage2 vdd 0 vbp cn tripb1 vdd     startb vdd   token2 tokenb2 tripb2 stage
 
 ccn    cn    0 40f
 cvbp   vbp   0 40f
-cvbn   vbn   0 20f
 cpor_b por_b 0 20f
 
 * ---------------------------------------------------------------------------
@@ -77,8 +76,8 @@ vq xprobe.q 0 0
 
 * seeds of the reference loop
 .nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
-.nodeset v(xbias.vglp)={vdd - 0.2} v(xbias.vglc)={vdd - 0.25}
-.nodeset v(xbias.xref.c)=0.05
+.nodeset v(xbias.vglp)={vdd - 0.4} v(xbias.vglc)={vdd - 0.4}
+.nodeset v(xbias.xref.c)={vdd}
 
 .control
 save v(vdd) v(xstage1.q) v(tripb1) v(tokenb2) v(cn)

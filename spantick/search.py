@@ -61,10 +61,17 @@ def deck(corner, title, body, temp=None, vdd=None):
 
 
 def seeds():
-    """Operating-point seeds and gmin of the bias block, as its own DC bench sets them."""
+    """Seeds, gmin and the running hold of the bias block, as its own DC bench sets them.
+
+    The hold is released by a DC sweep of vhold from 0 to 20, whose last
+    point is the operating point.
+    """
     text = (ROOT / "benches/ref_dc.sp").read_text()
-    return "\n".join(line for line in text.splitlines()
-                     if line.startswith(".nodeset") or line.lower().startswith(".option gmin"))
+    lines = [line for line in text.splitlines()
+             if re.match(r"(\.nodeset|\.option gmin|vhold\s|bhold\d+\s)", line, re.I)]
+    if not any(line.startswith("vhold") for line in lines):
+        raise MeasurementError("ref_dc.sp has no running hold to copy")
+    return "\n".join(lines)
 
 
 def pins(ptat, ctat):
@@ -96,10 +103,9 @@ def unit_currents(corner, temps, cn_voltage, vdd=None):
 vdd   vdd 0 {{vdd}}
 vcn   cn  0 {cn_voltage}
 {pins(*DEFAULT)}
-xbias vdd 0 {PIN_LIST} vdd vdd cn vbp vbn bias
+xbias vdd 0 {PIN_LIST} vdd vdd cn vbp bias
 vring ring 0 {{vdd}}
 xmp   0 vbp ring ring sg13_lv_pmos w=1u l=10u
-xmn   ring vbn 0 0 sg13_lv_nmos w=1u l=10u
 vprobe probe 0 {{vdd}}
 vptat dp 0 {cn_voltage}
 vctat dc 0 {cn_voltage}
@@ -110,10 +116,11 @@ xctat probe 0 xbias.vglc probe dc trim_bit units=1
 """
     for index, temp in enumerate(temps):
         body += f"""option temp = {temp}
-op
-let unit_ptat_{index} = i(vptat)
-let unit_ctat_{index} = i(vctat)
-let total_{index} = i(vcn)
+dc vhold 0 20 0.5
+let last = length(v(vdd)) - 1
+let unit_ptat_{index} = i(vptat)[last]
+let unit_ctat_{index} = i(vctat)[last]
+let total_{index} = i(vcn)[last]
 echo "unit_ptat_{index} = $&unit_ptat_{index}"
 echo "unit_ctat_{index} = $&unit_ctat_{index}"
 echo "total_{index} = $&total_{index}"

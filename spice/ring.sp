@@ -2,7 +2,7 @@
 * ring.sp  nine-stage charging ring with token control
 * ----------------------------------------------------------------------------
 
-.subckt ring vdd vss cn vbp vbn por_b token1
+.subckt ring vdd vss cn vbp por_b token1
 
 * ----------------------------------------------------------------------------
 * Stages

@@ -11,8 +11,8 @@
 * load is held asserted until the sequencer exists, so the pins act directly.
 
 xbias vdd vss ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
-+ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd por_b cn vbp vbn bias
-xring   vdd vss cn vbp vbn por_b token1 ring
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd por_b cn vbp bias
+xring   vdd vss cn vbp por_b token1 ring
 xpor    vdd vss vbp por_b por
 xdriver vdd vss vbp token1 tick driver
 
@@ -22,7 +22,6 @@ xdriver vdd vss vbp token1 tick driver
 
 ccn     cn     vss 40f  $ about 400 um to nine stages
 cvbp    vbp    vss 40f  $ about 400 um to nine stages, por and driver
-cvbn    vbn    vss 20f  $ about 200 um along the ring
 cpor_b  por_b  vss 20f  $ about 200 um to the bias latches and stage 1
 ctoken1 token1 vss 5f   $ about 50 um from stage 1 to the driver
 ctick   tick   vss 10f  $ about 100 um to the macro pin
