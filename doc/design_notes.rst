@@ -102,6 +102,52 @@ starts from every node at zero (uic). With uic, ref_slow still stopped at
 and passed at every corner once that node was ramped with the supply. Starting ref_start with uic instead stopped
 at its first time point at ff_hot.
 
+1.13 Zero-current state at nominal. With the start-up disconnected and the
+pair's gates released from a clamp in steps, the loop left zero current on
+its own at every corner, because long sg13_lv NMOS conduct at zero V_GS.
+The start_margin bench therefore solves the zero state with every loop
+node clamped at its zero-current value, and divides the start-up current
+by the current that the loop nodes leak into those clamps. Clamping gp and
+gpc at vdd is optimistic for the sense device, and the figure is read
+that way.
+
+1.14 Start-up device. A first pull-down of the comparison node by the gate
+current of a small NMOS spanned 7 pA at ss_cold to 446 pA at ff_hot and
+collapsed at low voltage, so in the dead state the node sat at 0.68 V and
+the start-up stayed off. An inverter driving a thick-oxide NMOS made every
+clamped DC sweep need gmin, source or transient stepping. The start-up is
+now a thick-oxide PMOS (0.3 µm by 10 µm) that injects into gnc from the
+comparison node, set by a copy of M3 against a 0.15 µm by 20 µm leaker
+with its gate at vss. With a four-device leaker ref_start took 7.9 ms at
+tt, because the start-up let go at about 3 pA, and with one device it
+takes 2.1 ms. The leaker's spread of about 40 over the corners keeps it
+from being made stronger, and the zero-state start (ref_zero) now takes
+6.7 ms at tt against 1.9 ms before.
+
+1.15 Seeding the DC benches. A plain operating point of the whole bias core
+failed even through the transient fallback. A hold of 1 S on nine loop
+nodes at their running voltages, released by a DC sweep of its conductance
+in steps of about a factor of 3 down to 1e-20 S, converges every time, and
+each figure is read at the sweep's last point. Steps of a factor of 100
+failed. A pin held high behind a released trim_latch left its input node
+between two off PMOS, so the DC benches keep the pins low.
+
+1.16 Temperature sweeps. A DC sweep of temp moved the PTAT current by 24 %
+from 27 °C to 0 °C, because the kit's OSDI models are not updated along it.
+Each temperature is set as an option and solved on its own, in the smaller
+line_slope deck.
+
+1.17 CTAT generator and gate tunnelling. The plan's triode CTAT device with
+a ground-referenced gate could not be built in sg13_lv. A 0.15 µm by 100 µm
+NMOS draws 0.51 nA of gate current at 0.6 V, so a triode channel with 0.2 V
+to 0.4 V of overdrive at 0.5 nA would draw 0.5 nA to 13 nA of gate current,
+and the gate current of an sg13_lv PMOS rises from 4.7 % of its channel
+current at 2 nA to about 80 % at 0.5 nA. The thick-oxide NMOS threshold of
+0.55 V to 0.69 V leaves no headroom for a gate stack at 1.1 V. ctat_gen
+therefore keeps its present topology with stacked devices, and its spread
+(0.17 nA at ff_hot, 0.46 nA at tt, 1.11 nA at ss_cold) and its 0.92 %
+supply span at ff_hot are open.
+
 2. Trim arrays
 ==============
 
@@ -134,6 +180,39 @@ ring runs and the start-up bench sees the change from the default code.
 
 2.3 Gate current of the on units is about 6 % of their drain current and
 flows into the gate line, so the bit currents depend slightly on the code.
+
+2.4 Drain-switched bit, first shape. The plan's unit, an sg13_lv PMOS of
+2 µm by 20 µm on a short switch, did not mirror. At 2.95 pA a diode of that
+shape sits at 8 mV of V_SG at ff_hot (116 mV for 0.15 µm by 270 µm, 193 mV
+for a thick-oxide 2 µm by 20 µm), and at tt the unit gates' tunnelling put
+42.6 pA onto a line whose diode carried 53.9 pA, so the PTAT LSB read
+196 pA against 2.84 pA. The units are now two thick-oxide PMOS of 1 µm by
+20 µm in series (40 µm² of gate, no gate current), one stack a bit with
+m = 2^k, and the line diodes are the same stacks.
+
+2.5 Drain switch device. One minimum sg13_lv NMOS switch gave 1.36 LSB at
+code 0 at ff_hot, because with cn at 0.24 V it leaks 0.24 pA (the 25 fA of
+review R20 hold only at 0.3 V). Stacks of three and four sg13_lv switches
+gave 0.088 and 0.054 LSB, but a selected switch draws about 2.1 pA of gate
+current per device into cn at ff_hot, so the 4-stack made the 127 to 128
+step -48 pA and the array non-monotonic. The switch is an sg13_hv_nmos of
+L = 0.45 µm. At 0.3 µm wide it dropped 608 mV at ss_cold, at 4 µm 28 mV.
+Its width now scales with the bit (31.25 nm a unit) from a 1 µm floor,
+which keeps the small bits above 0.1 V of unit V_SD at ss_cold and gives
+0.017 LSB at code 0 at ff_hot (array bench). Longer switches (1.2 µm to
+1.5 µm) would cut the leakage at low cn about three times at three times
+the width, and were measured but not adopted.
+
+2.6 Code change charge. With 2 µm by 20 µm units a latch-driven change from
+127 to 128 released 98.7 fC at tt, and with 1 µm by 20 µm pairs 46.3 fC.
+Scaled switch widths raised it to 59.6 fC, because the narrower switches of
+bits 0 to 6 pull less charge back out of cn as they turn off.
+
+2.7 Code 0 at low charging-node voltage. The off switches leak steeply as
+cn falls: with 4 µm switches code 0 read 0.08 pA at 0.24 V, 1.97 pA at
+0.15 V, 9.9 pA at 0.10 V and 193 pA at 0 V, so at half the trip voltage
+code 0 reads 0.82 LSB at ff_hot. array_code0 is judged at the trip voltage
+and the half-trip figure is recorded.
 
 3. Ring
 =======
@@ -281,6 +360,65 @@ periods) came from such a run. With 0.5 µs the two-token case takes
 zero-token case well under one period at every corner (runs with
 `signoff sim signoff/spantick.toml recovery` at each corner).
 
+3.15 Stage rework. The stage now steers Q through two PMOS in series, gated
+by its own trip and by its latch, so its charging ends on its own trip
+before the next latch is set. Its latch is a NAND pair with a weak reset
+PMOS (L = 1 µm), so the next stage is set before the old one is reset,
+and the tripb pull-down is one thick-oxide NMOS. This removed the hold,
+armed and steer gates. The hold switch is an sg13_hv_nmos of 0.3 µm by
+1 µm and leaks 0.13 pA at Q = V_TRIP at ff_hot (hold_leak bench). The ring
+holds stages 3 to 9 cleared while stage 2 charges. A pulse clear from the
+trip of stage 1 failed, because the two test tokens tripped together and
+the other token's set pulse outlasted the clear (1.084 periods). C_L became
+47 µm square, because 45 µm gave 4.98 ms at ff_hot at the default code.
+
+3.16 Step limit and time points. Without cshunt the step limit could not be
+raised at all: with 20 µs the ring stopped at the first trip whatever the
+setting (trtol=1, itl4 of 4 or 100, KLU, nodedamping, voltpred, chgtol of
+1e-15 or 1e-16, an ideal C_L). Within one large step the trip inverter's
+node of a few femtofarads crosses the whole supply, Newton diverges and
+every shorter retry fails. Capacitance only on the regenerating nodes was
+not robust: 5 fF stopped, 50 fF on sense and trip passed three hand-offs,
+with 5 fF more on the logic nodes eight, a 7 µm cap_cmim one, 216 fF on
+sense none, and with 10 fF and 50 µs Newton once set latch 2 with no trip
+pulse. With cshunt on every node, per 14 ms of a scratch ring at tt: 20 fF,
+trtol=1, 20 µs gave 4,924 points; 50 µs 4,521; 20 fF, trtol=3, 20 µs 3,451;
+50 fF, trtol=3, 20 µs 3,697; trtol=7, chgtol=1e-13 and trapezoidal
+integration stopped. In the whole ring at tt 50 fF, trtol=3 and 50 µs gave
+2,780 points a period (99 s), and trtol=5 stopped at the first hand-off.
+The ring bench keeps 50 fF, trtol=3 and 50 µs, and repeats a stopped run
+with trtol=1 at 20 µs and then 5 µs. It reads 3,055 points a period at tt
+(86 s, 10.27 ms at the default code, `signoff sim signoff/spantick.toml
+ring --corner tt` on 9c9f4bf), about twice the limit of 1,500.
+
+3.17 Ring at ss_cold without shunts. With the new stage every ring run at
+ss_cold stopped at a hand-off, at 0.79 ms, 3.17 ms, 4.75 ms or 5.49 ms,
+with no one circuit event behind it. One run passed with 1 TΩ on the two
+stack nodes of por alone. The last por inverter now pulls down with one
+thick-oxide NMOS, and the ring still stopped at 0.70 ms with "trouble with
+node ptat0". A copy with gmin of 1e-13 finished on its second attempt
+(7.46 ms), but gmin of that size adds a conductance to every junction and
+gives no judged figure either. The remaining candidates are the stack nodes
+of each stage's NAND4, which sit between two off devices while the next
+stage charges.
+
+3.18 Idle current after the rework. At ff_hot the macro draws 41.0 nA in
+idle (48.96 nA before): ring 20.9 nA, bias 18.2 nA, por 1.2 nA and driver
+0.7 nA (idle bench before the merge of the reference). The ring's share is
+the leakage and 1.3 V gate tunnelling of the minimum sg13_lv logic devices
+at 70 °C, not broken down by device.
+
+3.19 Second token at 1.1 V. In the CI run of 9c9f4bf the trim search's
+1.1 V ring run at tt read 16.5 ms against 10.0 ms at 1.2 V. A copy of the
+deck with the token outputs saved showed stage 3 set a second time at
+4.47 ms, at the very hand-off from stage 4 to stage 5, so two tokens shared
+I_CH and every stage took 2.2 ms until the clear of stages 3 to 9 came
+round. The latches and both gate lines held their values throughout. The
+same deck without its stop chain ran at 10.0 ms with one token, so the
+cause may be numerical (the 50 µs step with trtol=3) or a race in the
+clear logic at low supply, and is not traced yet. The 0 °C run stalled for
+21 ms before its first tick edge.
+
 4. Trim search
 ==============
 
@@ -330,3 +468,13 @@ voltage alone 5 %), each stage's trip point 7 % and C_Q 4 %.
 ring run, so at ff_hot it kept a third run at 10.16 ms. It now keeps the
 code whose own run came nearest the target, stops early when a fit gives
 a code already run, and allows four ring runs.
+
+4.6 Search at ff_hot and ss_cold. In the CI run of 9c9f4bf the search at
+ff_hot stopped before any ring run: at 27 °C the CTAT unit is 1.9 pA and
+the PTAT unit 3.9 pA, and the PTAT share that balances 0 °C and 70 °C is
+0.106, so the target period needs a CTAT code beyond 255. The CTAT line
+spreads 0.17 nA to 1.11 nA over the corners (note 1.17), and a CTAT unit
+large enough for ff_hot would make the one-LSB step at ss_cold about 3 %.
+At ss_cold the stage ramp inside the search never tripped within its 4 ms,
+after operating points that needed the transient fallback at every
+temperature.

@@ -208,40 +208,43 @@ that will cover it stands in signoff/pending.
      - A 128-unit bit turned off at its gate still passes 56 pA at
        ff_hot, 82 % of it through its drain junctions.
      - serious
-     - One series sg13_lv NMOS drain switch a bit, source on the charging
-       node. Not built yet.
-     - ref_dc (code0_lsb, 76 LSB at ff_hot, listed), carry, trim
+     - One series drain switch a bit, source on the charging node. An
+       sg13_lv switch leaked too much at low cn and its gate current made
+       the array non-monotonic, so it is a thick-oxide NMOS (design note
+       2.5).
+     - array (array_code0, at the trip voltage), carry (carry_step), trim
        (tempco_pct)
    * - R21
      - A thick-oxide PMOS drain switch leaves the units 0.02 V to 0.09 V
        at ss_cold.
      - serious
-     - The NMOS pass switch of R20. Not built yet.
-     - ring (bit_vds_mv, recorded). The 0.1 V bound comes with the switch.
+     - NMOS pass switch, its width scaled with the bit.
+     - array (bit_headroom), ring (bit_drain_source, at least 100 mV)
    * - R22
      - The gate lines slew for about 67 ms after power-up, so the first
        periods run long.
      - serious
      - Slew aid until por_b, por_b released by a replica on each line.
        Not built yet.
-     - startup (13 % at ss_cold, listed), code_settling (listed)
+     - startup, line_slew_aid (listed)
    * - R23
      - A newly selected 270 µm bit releases about 1 % of a period.
      - serious
-     - Units of 2 µm by 20 µm. Not built yet.
-     - code_charge row, listed until the new array exists
+     - Units of 40 µm² as two 1 µm by 20 µm devices in series.
+     - code_charge (at most 100 fC at tt)
    * - R24
      - The stacked minimum hold NMOS leaks 74 pA at ff_hot.
      - serious
-     - Thick-oxide hold switch. Not built yet.
-     - hold_leak_pa row, listed until the new hold switch exists
+     - Thick-oxide hold switch.
+     - hold_leak (hold_leak_pa, at most 5 pA at ff_hot)
    * - R25
      - 16 of 30 mismatch samples keep the reference at zero current, and
        several DC benches converge only through the transient fallback.
      - serious
-     - Start-up drive of ten times the zero-state leakage, every DC bench
-       seeded. Not built yet.
-     - mismatch (listed)
+     - New start-up device against a leaker, and every DC bench seeded by
+       a released running hold (design notes 1.13 to 1.15).
+     - start_margin (30 samples at every corner), start_mismatch,
+       mismatch (every sample checked against its design value)
    * - R26
      - Settling taken against a run's own final value lets a dead or
        partly started reference count as settled.
@@ -263,40 +266,40 @@ that will cover it stands in signoff/pending.
      - A ring period costs 241 s, and a larger step stops at the first
        hand-offs.
      - serious
-     - Fewer internal nodes in the stage, a count of accepted time points
-       as the limit. Not done yet.
-     - ring (cpu_s_per_period, listed)
+     - A simpler stage and a 50 µs step limit with trtol=3 (design note
+       3.16). About 3,000 points a period remain.
+     - ring (ring_points, listed)
    * - R29
      - The trim search and the low-supply ring runs use 1 TΩ shunts,
        which draw about 1.3 nA.
      - serious
-     - The node that floats gets a path in the circuit. Not done yet.
-     - ring and trim at ss_cold, startup (all listed with the rows they
-       feed)
+     - No deck sets rshunt. The ring still stops at ss_cold (design note
+       3.17).
+     - ring, handoff, recovery and trim at ss_cold (listed)
    * - R30
      - The trim search gives no value at ss_cold.
      - serious
-     - A ring run that stops with "timestep too small" is repeated once
-       with half the step limit, and the search confirms its code.
-     - trim (period and ring_retries at every corner)
+     - A stopped ring run is repeated with shorter steps, and the search
+       keeps the code whose own run came nearest the target.
+     - trim (period at every corner, confirm_runs)
    * - R31
      - ctat_gen spreads 4.5 to 1 over the corners and moves 12 % over the
        supply at ff_hot.
      - serious
-     - Larger channel overdrive, drain held against the supply. Not done
-       yet.
-     - ref_dc (ctat_span, listed), trim (headroom_pct)
+     - Stacked devices and a new bias point. The triode device of the plan
+       cannot be built in sg13_lv (design note 1.17).
+     - ref_dc (ctat_span, listed at ff_hot), line_slope (ctat_slope),
+       trim (headroom_pct)
    * - R32
      - The largest of 30 carry steps sits near 2 sigma.
      - serious
-     - Mean plus 3 sigma, both codes from one seed. Not done yet.
-     - carry (listed)
+     - Mean plus 3 sigma, every code of a sample solved in one run.
+     - carry (carry_step, statistic 3sigma)
    * - R33
      - 8.0017 nA at tt, the bias block alone 4.4 nA.
      - serious
-     - Unused branches removed, diode units sized to the budget. Not done
-       yet.
-     - trim (idd_na, listed)
+     - The vbn branch removed and the start-up sense branch replaced.
+     - trim (idd_na)
    * - R34
      - The start-up bench needs about 4.5 periods, more than the 2.5 of an
        ordinary ring run.
@@ -306,8 +309,8 @@ that will cover it stands in signoff/pending.
    * - R35
      - The gate current of 274 unit gates equals about 16 unit currents.
      - minor
-     - Bounded at 5 % of the diode current at ff_hot.
-     - line_gate_pct row, comes with the new array
+     - Thick-oxide units, which draw no gate current.
+     - array (line_gate_pct, at most 5 % at ff_hot)
    * - R36
      - A 10 pA start-up residual moves I_P by up to 2.2 % at ff_hot.
      - minor
@@ -316,18 +319,18 @@ that will cover it stands in signoff/pending.
    * - R37
      - Devices of 200 µm to 600 µm cannot be drawn as single gates.
      - minor
-     - Series stacks in schematic and layout.
-     - Not covered yet, comes with the bias layout
+     - Series stacks of devices of at most 20 µm in the schematic.
+     - LVS of the bias core, once it is drawn
    * - R38
      - The mismatch bench types C_L and the charging node's capacitance
        in.
      - minor
-     - Read them from the simulated netlist.
-     - Not covered yet
+     - Both read from AC runs of the simulated netlist (design note 4.4).
+     - mismatch (mismatch_sigma)
    * - R39
      - Token outputs break before they make, and two tokens take more
        than one period to clear.
      - minor
-     - Token k falls after token k+1 rises, stages 3 to 9 cleared by stage
-       1.
-     - handoff, recovery (both listed)
+     - Weak reset of the old latch, stages 3 to 9 held clear while stage 2
+       charges (design note 3.15).
+     - handoff (handoffs, steering_break), recovery (two_token_recovery)

@@ -7,8 +7,9 @@ charging ring sets the period: one stage at a time charges its cap_cmim load
 from a nanoampere charging current until an NMOS trip point, set against a
 starving current, passes the token to the next stage. The charging current
 is the sum of a PTAT and a CTAT current, each selected by an 8-bit
-binary-weighted sg13_lv PMOS mirror array, so that the linear temperature
-term of the period cancels after trim.
+binary-weighted mirror array of thick-oxide PMOS units, each bit switched
+at its drain, so that the linear temperature term of the period cancels
+after trim.
 
 ## 1. Block diagram
 
@@ -45,41 +46,49 @@ The top level, spice/spantick.sp, has the following ports.
 ## 3. Results
 
 The figures below are from the schematic, taken by `signoff run
-signoff/spantick.toml` in the CI run of commit 7f3a493 (`.ci/run` on a
-clean clone, 48 min on 8 cores). Every row of the specification and of the
-design review is listed in signoff/spantick.toml, and every unmet row, with
-its reason, in signoff/pending. Figures marked as an estimate come from
-.noise.
+signoff/spantick.toml` in the CI run of commit 9c9f4bf (`.ci/run` on a
+clean clone, 8 cores). Every row of the specification and of the design
+review is listed in signoff/spantick.toml, and every unmet row, with its
+reason, in signoff/pending. A dash marks a corner where the run stopped and
+gave no value. Figures marked as an estimate come from .noise.
 
-| Figure                                      | tt     | ss_cold | ff_hot | Limit         | Bench      |
-|---------------------------------------------|--------|---------|--------|---------------|------------|
-| Period at the default code 128/128 (ms)     | 7.66   | 6.61    | 5.03   | 5 to 20       | ring       |
-| Period after trim, 27 C, 1.2 V (ms)         | 9.99   | 9.97    | 10.16  | 9.9 to 10.1   | trim       |
-| Trimmed codes PTAT / CTAT                   | 116/82 | 140/68  | 38/135 |               | trim       |
-| Period over 0 C to 70 C (%)                 | 4.92   | 3.06    | 7.60   | 4             | trim       |
-| Period from 1.1 V to 1.3 V (%)              | 1.85   |         |        | 2 (tt)        | trim       |
-| Supply current after trim (nA)              | 8.002  |         |        | 8 (tt)        | trim       |
-| Largest one-LSB step (%)                    | 0.86   | 1.09    | 0.77   | 1.5           | trim       |
-| Code headroom (%)                           | 120    | 82      | 89     | 24            | trim       |
-| Third period after a 10 us ramp (%)         | 5.0    | 13.0    | 3.5    | 10            | startup    |
-| Reference loop return ratio                 | 0.67   | 0.65    | 0.64   | 0.9           | ref_loop   |
-| Reference settling after a 10 us ramp (ms)  | 0.88   | 1.89    | 1.33   | 5             | ref_start  |
-| Reference settling after a 100 ms ramp (ms) | 0      | 0       | 0      | 5             | ref_slow   |
-| Reference from the zero-current state (ms)  | 1.88   | 1.51    | 2.09   | 5             | ref_zero   |
-| Start-up residual current (pA)              |        |         | 1.10   | 2             | ref_dc     |
-| Hand-offs over three periods, latch outputs | 27     | 27      | 27     | 27            | handoff    |
-| Two-token recovery (periods)                | 1.08   | 1.09    | 0.99   | 1             | recovery   |
-| Effective trip point (mV)                   | 339    | 425     | 259    | recorded      | stage_ramp |
-| CPU time of one ring period (s)             | 324    | 230     | 130    | 25            | ring       |
-| Single-period jitter, estimate (ppm)        | 307    | 297     | 318    | 500 (stretch) | jitter     |
+| Figure                                       | tt      | ss_cold | ff_hot | Limit         | Bench        |
+|----------------------------------------------|---------|---------|--------|---------------|--------------|
+| Period at the default code 128/128 (ms)      | 10.27   | -       | 6.77   | 5 to 20       | ring         |
+| Period after trim, 27 C, 1.2 V (ms)          | 10.01   | -       | -      | 9.9 to 10.1   | trim         |
+| Trimmed codes PTAT / CTAT                    | 142/124 | -       | -      |               | trim         |
+| Period over 0 C to 70 C (%)                  | 60.1    | -       | -      | 4             | trim         |
+| Period from 1.1 V to 1.3 V (%)               | 64.8    |         |        | 2 (tt)        | trim         |
+| Supply current after trim (nA)               | 6.72    |         |        | 8 (tt)        | trim         |
+| Largest one-LSB step (%)                     | 0.60    | -       | -      | 1.5           | trim         |
+| Code headroom (%)                            | 79.6    | -       | -      | 24            | trim         |
+| Third period after a 10 us ramp (%)          | 15.4    | -       | -      | 10            | startup      |
+| Untrimmed period sigma over mean, 30 samples | 0.057   |         |        | 0.08 (tt)     | mismatch     |
+| Accepted time points of one ring period      | 3,055   | -       | 2,800  | 1,500         | ring         |
+| Reference loop return ratio                  | 0.69    | 0.92    | 0.71   | 0.9           | ref_loop     |
+| Reference settling after a 10 us ramp (ms)   | 2.11    | -       | 0.87   | 5             | ref_start    |
+| Reference settling after a 100 ms ramp (ms)  | 0       | 2.54    | 0      | 5             | ref_slow     |
+| Reference from the zero-current state (ms)   | 6.73    | -       | 0.77   | 5             | ref_zero     |
+| Start-up drive over zero-state leakage, worst of 30 | 22,637 | 159,721 | 2,055 | 10     | start_margin |
+| Reference current span, 1.1 V to 1.3 V (%)   | 0.04    | 0.01    | 0.54   | 0.6           | ref_dc       |
+| CTAT current span, 1.1 V to 1.3 V (%)        | 0.12    | 0.05    | 0.78   | 0.3           | ref_dc       |
+| Start-up residual current (pA)               |         |         | 0.11   | 2             | ref_dc       |
+| Array output at code 0 (LSB)                 |         |         | 0.028  | 0.1           | array        |
+| Carry step, mean plus 3 sigma of 30 (%)      | 0.93    |         |        | 1.5           | carry        |
+| Charge of a code change 127 to 128 (fC)      | 59.5    |         |        | 100           | code_charge  |
+| Hold switch off current at V_TRIP (pA)       |         |         | 0.13   | 5             | hold_leak    |
+| Hand-offs over three periods, token outputs  | 27      | -       | 27     | 27            | handoff      |
+| Two-token recovery (periods)                 | 0.22    | -       | -      | 1             | recovery     |
+| Effective trip point (mV)                    | 331     | -       | 250    | recorded      | stage_ramp   |
 
 All figures are from the schematic. The settling times are taken against
 the running current of a separate operating point, and a settling time of
 0 ms means that the reference was within 5 % before the supply was full.
-The CPU time was measured while the other benches of the run shared the
-8 cores. At ss_cold two ring runs of the trim search stopped with
-"timestep too small" and were repeated with trapezoidal integration (design
-notes, 3.13).
+At ss_cold every whole-circuit run stops with "timestep too small" at a
+hand-off now that no deck sets 1 TΩ shunts (design note 3.17). In the trim
+search at tt the 1.1 V ring run carried a second token from 4.47 ms on, and
+the 0 °C run stalled for 21 ms before its first edge, which is what the
+temperature and supply figures show (signoff/pending).
 
 ## 4. Use
 
@@ -121,6 +130,6 @@ The sources are laid out as follows.
 | signoff/   | sign-off configurations, the locked limits and the pending list |
 | doc/       | design review table and design notes                            |
 
-The figure below shows tick and the charging node over one period at tt, from the last ring run of the trim search in the CI run of commit 94776b1, with the same circuit (generated by doc/plot_ring.py).
+The figure below shows tick and the charging node over one period at tt, from the last ring run of the trim search in the CI run of commit 9c9f4bf (generated by doc/plot_ring.py).
 
 ![tick and cn at tt](doc/ring_tt.png)
