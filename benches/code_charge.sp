@@ -6,13 +6,9 @@ code_charge: charge released into the charging node by a code change
 .include spice/trim_array.sp
 
 * ---------------------------------------------------------------------------
-* Corner values and timing
+* Timing
 * ---------------------------------------------------------------------------
 
-* charging node at the trip and line currents, as in the array bench
-.param vcn_trip = {vdd < 1.15 ? 0.49  : vdd < 1.25 ? 0.36  : 0.24}
-.param iline_p  = {vdd < 1.15 ? 59p   : vdd < 1.25 ? 118p  : 175p}
-.param iline_c  = {vdd < 1.15 ? 1110p : vdd < 1.25 ? 456p  : 167p}
 .param tchange  = 20u
 .param tedge    = 10n
 
@@ -20,15 +16,7 @@ code_charge: charge released into the charging node by a code change
 * Gate lines
 * ---------------------------------------------------------------------------
 
-vdd     vdd 0 {vdd}
-ilinep  vglp 0 {iline_p}
-ilinec  vglc 0 {iline_c}
-xdiodep1 diodepm vglp vdd     vdd sg13_hv_pmos w=1u l=20u m=38
-xdiodep2 vglp    vglp diodepm vdd sg13_hv_pmos w=1u l=20u m=38
-xdiodec1 diodecm vglc vdd     vdd sg13_hv_pmos w=1u l=20u m=100
-xdiodec2 vglc    vglc diodecm vdd sg13_hv_pmos w=1u l=20u m=100
-cvglp   vglp 0 30f
-cvglc   vglc 0 30f
+.include benches/array_lines.inc
 
 * ---------------------------------------------------------------------------
 * Arrays, load asserted, PTAT pins stepping from 127 to 128
