@@ -148,6 +148,15 @@ therefore keeps its present topology with stacked devices, and its spread
 (0.17 nA at ff_hot, 0.46 nA at tt, 1.11 nA at ss_cold) and its 0.92 %
 supply span at ff_hot are open.
 
+1.18 Start-up fault. After the rework the old start-up fault patch no
+longer applied, and its row, reference_zero_state, now fails without it
+(6.7 ms at tt). The patch now opens the start-up drain of the new MSTART
+and is aimed at start_margin. In the CI run of 98abead the patched bench
+gave no value in 1 of its 90 runs (ss_cold sample 18, "Transient op
+failed"), so signoff counted no row going from pass to fail. The fault is
+listed in signoff/pending until the patched bench gives a value in every
+sample.
+
 2. Trim arrays
 ==============
 
