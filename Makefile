@@ -11,7 +11,7 @@ CORNER   ?= tt
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists main check test signoff pending bench clean
+.PHONY: all netlists main check test signoff pending bench crossings supply_step clean
 
 all: netlists
 
@@ -64,6 +64,22 @@ signoff: .venv/done netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff pending
+
+# ---------------------------------------------------------------------------
+# Records outside CI
+# ---------------------------------------------------------------------------
+
+RECORDS   := signoff/records.toml
+CROSSINGS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
+
+# shortest bench of each block at the crossings of the ranges
+crossings: .venv/done netlists
+	signoff sim $(RECORDS) ref_dc ref_start stage_ramp hold_leak idle \
+	  --corner $(CROSSINGS) --out build/crossings -j 2
+
+# whole circuit through the 1 us step from 1.1 V to 1.3 V
+supply_step: .venv/done netlists
+	signoff sim $(RECORDS) supply_step --corner tt_low --out build/supply_step -j 1
 
 pending:
 	@echo '--- signoff/pending ---'

@@ -428,6 +428,14 @@ cause may be numerical (the 50 µs step with trtol=3) or a race in the
 clear logic at low supply, and is not traced yet. The 0 °C run stalled for
 21 ms before its first tick edge.
 
+3.20 Supply step. The whole circuit at tt with the typical trim code (142
+and 124) was run through a 1 µs step from 1.1 V to 1.3 V in the middle of
+its second period (`make supply_step` on 05891cc). The periods before and
+after the step read 9.9936 ms and 9.9942 ms, and the period that holds the
+step 9.9395 ms, 0.54 % short of its neighbours. The review had expected
+about 3 % from the kick of the gate lines. The same run at 1.1 V kept one
+token throughout, unlike the search's 1.1 V run of note 3.19.
+
 4. Trim search
 ==============
 

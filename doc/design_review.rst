@@ -139,7 +139,9 @@ are unmet. A row that no bench covers yet says so.
        3 %.
      - minor
      - Run once outside CI and recorded.
-     - Not run yet (signoff/pending, supply_step).
+     - supply_step bench of signoff/records.toml (`make supply_step`):
+       the period that holds the step is 0.54 % shorter than its
+       neighbours at tt, codes 142 and 124 (design note 3.20).
    * - R17
      - Starved gates with minimum off devices leak as much as their
        starving current at ff_hot and rest mid-rail.
