@@ -436,6 +436,19 @@ step 9.9395 ms, 0.54 % short of its neighbours. The review had expected
 about 3 % from the kick of the gate lines. The same run at 1.1 V kept one
 token throughout, unlike the search's 1.1 V run of note 3.19.
 
+3.21 Idle leakage of a stage at ff_hot. An operating point of one stage
+without its token at ff_hot (Q at 0 V, cn at 0.24 V, vbp at 1.0 V, a
+private deck on 05891cc) draws 1.83 nA. Minimum sg13_lv devices that are
+off with the full 1.3 V across them carry most of it: the two set pull-up
+PMOS 0.39 nA each, the trip inverter's PMOS 0.39 nA, the first reset NMOS
+0.29 nA, the feedback PMOS 0.19 nA and the sense PMOS 0.11 nA. Gate
+tunnelling of the on devices adds 8 pA each. Nine stages give about
+16 nA, in line with the ring's 20.9 nA of note 3.18. The idle bench of
+05891cc gives no figure at ff_hot, because stage 1 crosses its stop level
+36 µs after the start, before the averaging window opens. Its operating
+point reads 35.4 nA with por_b held low (bias 12.0 nA, ring 18.0 nA, por
+4.7 nA, driver 0.7 nA).
+
 4. Trim search
 ==============
 
@@ -495,3 +508,66 @@ large enough for ff_hot would make the one-LSB step at ss_cold about 3 %.
 At ss_cold the stage ramp inside the search never tripped within its 4 ms,
 after operating points that needed the transient fallback at every
 temperature.
+
+5. Crossings of the ranges
+==========================
+
+5.1 First run. The shortest bench of each block was run once at four
+crossings (`make crossings` on 05891cc, signoff/records.toml): ss at 0 °C
+and 1.1 V with typical passives (ss_cold_typ), ff at 70 °C and 1.1 V
+(ff_hot_low), ss at 0 °C and 1.1 V with bcs passives (ss_bcs) and ff at
+70 °C and 1.3 V with wcs passives (ff_wcs). The trim arrays have no bench
+of their own there, because the array bench takes its line currents from
+the corner table of the specification's corners. The results follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Bench
+     - ss_cold_typ
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - ref_dc ref_span_pct
+     - 0.014
+     - 0.58
+     - 0.013
+     - 1.20 (limit 0.6)
+   * - ref_dc ctat_span_pct
+     - 0.046
+     - 0.84 (limit 0.3)
+     - 0.040
+     - 1.46 (limit 0.3)
+   * - ref_dc residual_pa
+     - 0.0006
+     - 0.16
+     - 0.0006
+     - 7.37 (limit 2)
+   * - ref_start settle_ms
+     - never settles
+     - 0.87
+     - never settles
+     - 0.78
+   * - stage_ramp vtrip_eff_mv_27c
+     - time-out (30 min)
+     - 243.9
+     - time-out (30 min)
+     - 241.1
+   * - hold_leak hold_leak_pa
+     - operating point failed
+     - 0.13
+     - operating point failed
+     - 0.13
+   * - idle idd_total_na
+     - no value
+     - no value
+     - no value
+     - no value
+
+The ss crossings fail as ss_cold does, in the reference's start-up and the
+operating points that rest on it. ff_wcs is a new case: with the wcs
+resistor the reference spans 1.2 % over the supply and the start-up
+residual reaches 7.4 pA, both beyond their limits at ff_hot. The idle bench
+stops early at every crossing (note 3.21). These cases are listed under
+crossings in signoff/pending until the blocks are mended.
