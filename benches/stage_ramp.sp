@@ -71,7 +71,8 @@ vq xprobe.q 0 0
 * Simulator settings
 * ---------------------------------------------------------------------------
 
-* Simulator options as in the ring runs (benches/ring_start.inc).
+* Simulator options as in the ring runs (benches/ring_start.inc), except
+* for trtol and the step limit set below.
 .option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
 
 * seeds of the reference loop
@@ -79,28 +80,99 @@ vq xprobe.q 0 0
 .nodeset v(xbias.vglp)={vdd - 0.4} v(xbias.vglc)={vdd - 0.4}
 .nodeset v(xbias.xref.c)={vdd}
 
+* ---------------------------------------------------------------------------
+* Running hold
+* ---------------------------------------------------------------------------
+
+* The hold pulls nine loop nodes towards their targets through 10^-hold
+* siemens. A DC sweep of hold from 0 to 20 releases it at each temperature,
+* as in ref_dc. The targets are then set to the running voltages found, and
+* the transient solves its operating point under the full hold and lets go
+* of it within 2 us, so the reference starts running at every corner. With
+* seeds alone the operating point at ss_cold fell back to ngspice's
+* transient one, which left the reference dead.
+vhold hold 0 dc 0 pwl(0 0 1u 0 2u 40)
+vt1 t1 0 0.17
+vt2 t2 0 0.3
+vt3 t3 0 {vdd - 0.28}
+vt4 t4 0 {vdd - 0.57}
+vt5 t5 0 {vdd - 0.4}
+vt6 t6 0 {vdd - 0.4}
+vt7 t7 0 {vdd}
+vt8 t8 0 0.26
+vt9 t9 0 0.12
+bhold1 xbias.gn       0 i = (v(xbias.gn) - v(t1)) * pow(10, -v(hold))
+bhold2 xbias.gnc      0 i = (v(xbias.gnc) - v(t2)) * pow(10, -v(hold))
+bhold3 xbias.gp       0 i = (v(xbias.gp) - v(t3)) * pow(10, -v(hold))
+bhold4 xbias.gpc      0 i = (v(xbias.gpc) - v(t4)) * pow(10, -v(hold))
+bhold5 xbias.vglp     0 i = (v(xbias.vglp) - v(t5)) * pow(10, -v(hold))
+bhold6 xbias.vglc     0 i = (v(xbias.vglc) - v(t6)) * pow(10, -v(hold))
+bhold7 xbias.xref.c   0 i = (v(xbias.xref.c) - v(t7)) * pow(10, -v(hold))
+bhold8 xbias.xctat.n2 0 i = (v(xbias.xctat.n2) - v(t8)) * pow(10, -v(hold))
+bhold9 xbias.xctat.n1 0 i = (v(xbias.xctat.n1) - v(t9)) * pow(10, -v(hold))
+
 .control
-save v(vdd) v(xstage1.q) v(tripb1) v(tokenb2) v(cn)
 
 * ---------------------------------------------------------------------------
 * Ramp of stage 1 to the hand-off, at three temperatures
 * ---------------------------------------------------------------------------
 
-foreach t 0 27 70
+* 27 C comes last, so the DC trip sweep below runs under the hold at the
+* 27 C running point.
+foreach t 0 70 27
   option temp = $t
+
+  * release of the hold, and targets at the running point
+  save all
+  dc vhold 0 20 0.5
+  let last = length(v(hold)) - 1
+  let vr_run = v(xbias.xref.vr)[last]
+  let vr_mv = vr_run * 1e3
+  echo "vr_running_mv_{$t}c = $&vr_mv"
+  set vr_run = "$&vr_run"
+  let tmp = v(xbias.gn)[last]
+  alter vt1 dc = $&tmp
+  let tmp = v(xbias.gnc)[last]
+  alter vt2 dc = $&tmp
+  let tmp = v(xbias.gp)[last]
+  alter vt3 dc = $&tmp
+  let tmp = v(xbias.gpc)[last]
+  alter vt4 dc = $&tmp
+  let tmp = v(xbias.vglp)[last]
+  alter vt5 dc = $&tmp
+  let tmp = v(xbias.vglc)[last]
+  alter vt6 dc = $&tmp
+  let tmp = v(xbias.xref.c)[last]
+  alter vt7 dc = $&tmp
+  let tmp = v(xbias.xctat.n2)[last]
+  alter vt8 dc = $&tmp
+  let tmp = v(xbias.xctat.n1)[last]
+  alter vt9 dc = $&tmp
+  destroy all
+
+  * ramp of stage 1
+  save v(vdd) v(xstage1.q) v(tripb1) v(tokenb2) v(cn) v(xbias.xref.vr)
+  * With trtol=3 and a 20 us step the trip at ss_cold, 0 C did not
+  * converge before the steering output fell.
+  option trtol=1
   stop when v(tokenb2) < 0.3
-  tran 10u 4m 0 20u
+  tran 10u 4m 0 5u
   delete all
   let half = v(vdd)[0] / 2
   meas tran ttrip when v(tripb1)=half fall=1
   meas tran vtrip find v(xstage1.q) when v(tripb1)=half fall=1
   meas tran tsteer when v(tokenb2)=half fall=1
-  let vtrip_mv = vtrip * 1e3
-  let thand_us = (tsteer - ttrip) * 1e6
-  let ramp_v_per_ms = vtrip / (ttrip - 3e-6) * 1e-3
-  echo "vtrip_eff_mv_{$t}c = $&vtrip_mv"
-  echo "thand_us_{$t}c = $&thand_us"
-  echo "ramp_v_per_ms_{$t}c = $&ramp_v_per_ms"
+  meas tran vr_trip find v(xbias.xref.vr) when v(tripb1)=half fall=1
+  if abs(vr_trip / $vr_run - 1) > 0.05
+    echo "reference off its running value at the trip: R_P holds $&vr_trip V"
+  else
+    let vtrip_mv = vtrip * 1e3
+    let thand_us = (tsteer - ttrip) * 1e6
+    let ramp_v_per_ms = vtrip / (ttrip - 3e-6) * 1e-3
+    echo "vtrip_eff_mv_{$t}c = $&vtrip_mv"
+    echo "thand_us_{$t}c = $&thand_us"
+    echo "ramp_v_per_ms_{$t}c = $&ramp_v_per_ms"
+  end
   destroy all
 end
 
@@ -109,6 +181,7 @@ end
 * ---------------------------------------------------------------------------
 
 option temp = 27
+alter vhold dc = 0
 save v(vdd) v(tripb_probe)
 dc vq 0.2 0.6 2m
 let half = v(vdd)[0] / 2
