@@ -11,7 +11,7 @@ CORNER   ?= tt
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists main check test signoff pending bench clean
+.PHONY: all netlists layout main check test signoff pending bench clean
 
 all: netlists
 
@@ -47,6 +47,24 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line" && false)
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/bias.gds
+
+# Magic leaves EXTBlock out of its GDS, so extblock.py adds it
+build/layout/bias.gds: layout/bias.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl $@ > $(@D)/bias.log 2>&1
+	@grep -q '^Error' $(@D)/bias.log && { grep '^Error' $(@D)/bias.log; rm -f $@; false; } || true
+	$$PYTHON_EXE layout/extblock.py $@ bias
+
+doc/bias_layout.png: build/layout/bias.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py $< $@
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
@@ -60,7 +78,7 @@ test: .venv/done netlists
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any of them fails
-signoff: .venv/done netlists
+signoff: .venv/done netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff pending

@@ -21,19 +21,4 @@ xctat vdd vss gp gpc vglc ctat_gen
 xptat vdd vss vglp cn load por_b ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7 trim_array
 xctata vdd vss vglc cn load por_b ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 trim_array
 
-* ---------------------------------------------------------------------------
-* Wire loads, estimated
-* ---------------------------------------------------------------------------
-
-* mirror and cascode gates, 150 um from ref_core to ctat_gen
-cgp   gp   vss 15f
-cgpc  gpc  vss 15f
-* gate lines, 300 um along each array
-cvglp vglp vss 30f
-cvglc vglc vss 30f
-* charging node, 400 um across both arrays
-ccn   cn   vss 40f
-* ring bias line, 200 um to the ring
-cvbp  vbp  vss 20f
-
 .ends bias

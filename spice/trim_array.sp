@@ -31,18 +31,4 @@ xbit5   vdd vss vgl en5 cn trim_bit units=32
 xbit6   vdd vss vgl en6 cn trim_bit units=64
 xbit7   vdd vss vgl en7 cn trim_bit units=128
 
-* ---------------------------------------------------------------------------
-* Wire loads, estimated
-* ---------------------------------------------------------------------------
-
-* 30 um of select line from each latch to its bit
-cen0   en0   vss 3f
-cen1   en1   vss 3f
-cen2   en2   vss 3f
-cen3   en3   vss 3f
-cen4   en4   vss 3f
-cen5   en5   vss 3f
-cen6   en6   vss 3f
-cen7   en7   vss 3f
-
 .ends trim_array
