@@ -353,8 +353,8 @@ proc array {x0 y0 diode vgl prefix} {
 
     # wells, ties and gate plates
     r nwell [expr {$xpl - 0.7}] [expr {$y0 - 0.7}] [expr {$xpr + 0.7}] [expr {$ytop + 1.06}]
-    tie hvnsd [expr {$xpl - 0.1}] $y0 [expr {$xpr + 0.1}] vdd
-    tie hvnsd [expr {$xpl - 0.1}] $ytop [expr {$xpr + 0.1}] vdd
+    tie hvnsd $xpl $y0 $xpr vdd
+    tie hvnsd $xpl $ytop $xpr vdd
     r hvnsd [expr {$xc0 + $pitch - 0.3}] $ytie [expr {$xlast - $pitch + 1.3}] [expr {$ytie + 0.36}]
     r m2 [expr {$xc0 + $pitch - 0.3}] [expr {$ytie + 0.03}] [expr {$xlast - $pitch + 1.3}] [expr {$ytie + 0.33}]
     for {set i 1} {$i < $n - 2} {incr i 2} {
@@ -418,12 +418,12 @@ proc array {x0 y0 diode vgl prefix} {
         set y [dict get $sw $k]
         r hvndiff $xs $y [expr {$xs + 1.19}] [expr {$y + $w}]
         r hvnfet [expr {$xs + 0.37}] $y [expr {$xs + 0.37 + $switch_l}] [expr {$y + $w}]
-        r poly [expr {$xs + 0.37}] [expr {$y - 0.18}] [expr {$xs + 0.37 + $switch_l}] [expr {$y + $w + 0.45}]
+        r poly [expr {$xs + 0.37}] [expr {$y - 0.18}] [expr {$xs + 0.37 + $switch_l}] [expr {$y + $w + 0.52}]
         r hvndc [expr {$xs + 0.07}] [expr {$y + 0.07}] [expr {$xs + 0.23}] [expr {$y + $w - 0.07}]
         r hvndc [expr {$xs + 0.96}] [expr {$y + 0.07}] [expr {$xs + 1.12}] [expr {$y + $w - 0.07}]
         r m1 [expr {$xs + 0.02}] [expr {$y + 0.02}] [expr {$xs + 0.28}] [expr {$y + $w - 0.02}]
         via 1 [expr {$xs + 0.15}] [dict get $track d$k]
-        set yp [expr {$y + $w + 0.3}]
+        set yp [expr {$y + $w + 0.35}]
         cut pc [expr {$xs + 0.595}] $yp
         via 1 [expr {$xs + 0.595}] $yp
         set xp [expr {$xs + 2.6 + 0.7 * $k}]
@@ -584,7 +584,7 @@ proc singles {x0 y0} {
     tie nsd [expr {$x0 - 1.0}] $y0 $x vdd
     tie nsd [expr {$x0 - 1.0}] [expr {$y0 + 22.3}] $x vdd
     r nwell [expr {$x0 - 1.4}] [expr {$y0 - 0.4}] [expr {$x + 0.4}] [expr {$y0 + 23.06}]
-    set xh [expr {$x + 2.0}]
+    set xh [expr {$x + 2.6}]
     set x [mos_row $singles_hv $xh [expr {$y0 + 1.0}]]
     tie hvnsd [expr {$xh - 0.4}] $y0 $x vdd
     r nwell [expr {$xh - 1.1}] [expr {$y0 - 0.7}] [expr {$x + 0.7}] [expr {$y0 + 12.5}]
