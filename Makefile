@@ -58,7 +58,7 @@ layout: build/layout/bias.gds
 build/layout/bias.gds: layout/bias.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl $@ > $(@D)/bias.log 2>&1
-	@grep -q '^Error' $(@D)/bias.log && { grep '^Error' $(@D)/bias.log; rm -f $@; false; } || true
+	@if grep '^Error' $(@D)/bias.log; then rm -f $@; exit 1; fi
 	$$PYTHON_EXE layout/extblock.py $@ bias
 
 doc/bias_layout.png: build/layout/bias.gds layout/plot.py

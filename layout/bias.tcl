@@ -47,9 +47,10 @@ set pair_n 10
 
 # R_P: rppd w=0.5u l=490u b=99 as equal straight segments, whose total
 # length equals the model's (b + 1) l plus the bend terms
-set rp_w    0.5
-set rp_segs 100
-set rp_l    490.72
+set rp_w     0.5
+set rp_segs  100
+set rp_l     490.72
+set rp_pitch 0.8
 
 # mirror units (thick-oxide PMOS, two in series) and line diodes
 set unit_w 1.0
@@ -208,19 +209,24 @@ proc channel {pinlist y0 t {extra {}} {labels {}}} {
             dict set spans $net [list $x $x]
         }
     }
+    # nets whose spans do not overlap share a track row, left edge first
     set order [lsort -real -index 1 [lmap {net span} $spans {list $net {*}$span}]]
-    set y $y0
+    set ends {}
     set tracks {}
     foreach entry $order {
         lassign $entry net x1 x2
+        set row 0
+        while {$row < [llength $ends] && [lindex $ends $row] > $x1 - 1.0} { incr row }
+        if {$row == [llength $ends]} { lappend ends $x2 } else { lset ends $row $x2 }
+        set y [expr {$y0 + 0.6 * $row}]
         dict set tracks $net $y
         r m$t [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
         if {$net in $labels && !$dry} {
             box values [g [expr {$x1 - 0.16}]]um [g [expr {$y - 0.15}]]um [g [expr {$x1 + 0.16}]]um [g [expr {$y + 0.15}]]um
             label $net c m$t
         }
-        set y [expr {$y + 0.7}]
     }
+    set ::rows [llength $ends]
     foreach p $pinlist {
         lassign $p net x py metal
         set ty [dict get $tracks $net]
@@ -232,7 +238,7 @@ proc channel {pinlist y0 t {extra {}} {labels {}}} {
         set hi [expr {max($py, $ty) + 0.24}]
         foreach other [dict get $stubs $s] {
             lassign $other onet ox olo ohi
-            if {$onet ne $net && abs($ox - $x) < 0.599 && $lo < $ohi && $olo < $hi} {
+            if {$onet ne $net && abs($ox - $x) < 0.599 && $lo < $ohi + 0.22 && $olo < $hi + 0.22} {
                 error "metal$s stubs of $net and $onet meet at ($x, $py)"
             }
         }
@@ -311,18 +317,18 @@ proc centroid {groups} {
 # the mid and drain nodes of a group are joined on Metal2 tracks. A dummy
 # column at each end has all its nodes on the gate line, so LVS drops it.
 proc array {x0 y0 diode vgl prefix} {
-    global unit_l switch_l
+    global unit_w unit_l switch_l
     set l $unit_l
     set groups {}
     for {set k 0} {$k < 8} {incr k} { lappend groups b$k [expr {1 << $k}] }
     lappend groups dio $diode
     set cols [concat dummy [centroid $groups] dummy]
     set n [llength $cols]
-    set pitch 1.4
+    set pitch 1.25
     set xpl [expr {$x0 + 0.7}]
     set xc0 [expr {$xpl + 0.62}]
     set xlast [expr {$xc0 + ($n - 1) * $pitch}]
-    set xpr [expr {$xlast + 1.62}]
+    set xpr [expr {$xlast + $unit_w + 0.62}]
 
     set yd [expr {$y0 + 0.96}]
     set yg2 [expr {$yd + 0.37}]
@@ -355,10 +361,10 @@ proc array {x0 y0 diode vgl prefix} {
     r nwell [expr {$xpl - 0.7}] [expr {$y0 - 0.7}] [expr {$xpr + 0.7}] [expr {$ytop + 1.06}]
     tie hvnsd $xpl $y0 $xpr vdd
     tie hvnsd $xpl $ytop $xpr vdd
-    r hvnsd [expr {$xc0 + $pitch - 0.3}] $ytie [expr {$xlast - $pitch + 1.3}] [expr {$ytie + 0.36}]
-    r m2 [expr {$xc0 + $pitch - 0.3}] [expr {$ytie + 0.03}] [expr {$xlast - $pitch + 1.3}] [expr {$ytie + 0.33}]
+    r hvnsd [expr {$xc0 + $pitch - 0.3}] $ytie [expr {$xlast - $pitch + $unit_w + 0.3}] [expr {$ytie + 0.36}]
+    r m2 [expr {$xc0 + $pitch - 0.3}] [expr {$ytie + 0.03}] [expr {$xlast - $pitch + $unit_w + 0.3}] [expr {$ytie + 0.33}]
     for {set i 1} {$i < $n - 2} {incr i 2} {
-        set gx [expr {$xc0 + $i * $pitch + 1.2}]
+        set gx [expr {$xc0 + $i * $pitch + ($pitch + $unit_w) / 2}]
         cut hvnsc $gx [expr {$ytie + 0.18}]
         via 1 $gx [expr {$ytie + 0.18}]
     }
@@ -369,19 +375,19 @@ proc array {x0 y0 diode vgl prefix} {
             cut pc [expr {$xpr - 0.15}] $y
         }
     }
-    r m1 [expr {$xpl + 0.02}] [expr {$yd + 0.02}] [expr {$xc0 + 0.65}] [expr {$ys + 0.35}]
-    r m1 [expr {$xlast + 0.35}] [expr {$yd + 0.02}] [expr {$xpr - 0.02}] [expr {$ys + 0.35}]
+    r m1 [expr {$xpl + 0.02}] [expr {$yd + 0.02}] [expr {$xc0 + $unit_w / 2 + 0.15}] [expr {$ys + 0.35}]
+    r m1 [expr {$xlast + $unit_w / 2 - 0.15}] [expr {$yd + 0.02}] [expr {$xpr - 0.02}] [expr {$ys + 0.35}]
 
     # columns
     set spans {}
     for {set i 0} {$i < $n} {incr i} {
         set x [expr {$xc0 + $i * $pitch}]
-        set cx [expr {$x + 0.5}]
+        set cx [expr {$x + $unit_w / 2}]
         set group [lindex $cols $i]
         foreach {lo hi} [list $yd [expr {$yb + 0.37}] $ya [expr {$ys + 0.37}]] {
-            r hvpdiff $x $lo [expr {$x + 1.0}] $hi
+            r hvpdiff $x $lo [expr {$x + $unit_w}] $hi
         }
-        foreach yg [list $yg2 $yg1] { r hvpfet $x $yg [expr {$x + 1.0}] [expr {$yg + $l}] }
+        foreach yg [list $yg2 $yg1] { r hvpfet $x $yg [expr {$x + $unit_w}] [expr {$yg + $l}] }
         foreach yy [list [expr {$yd + 0.15}] [expr {$yb + 0.22}] [expr {$ya + 0.15}] [expr {$ys + 0.22}]] {
             cut hvpdc $cx $yy
         }
@@ -441,7 +447,7 @@ proc array {x0 y0 diode vgl prefix} {
     pin vss [expr {$xs + 1.78}] [expr {$y0sw + 0.3}] 1
 
     # outer pins
-    set xv [expr {$xc0 + $pitch + 1.2}]
+    set xv [expr {$xc0 + $pitch + ($pitch + $unit_w) / 2}]
     pin vdd $xv [expr {$y0 + 0.18}] 1
     pin vdd $xv [expr {$ytie + 0.18}] 2
     pin vdd $xv [expr {$ytop + 0.18}] 1
@@ -550,25 +556,35 @@ proc pair {x0 y0} {
 # R_P: straight rppd segments joined at alternate ends
 # ---------------------------------------------------------------------------
 
+# One dummy segment below and one above, both ends on vss, so LVS drops them.
 proc resistor {x0 y0} {
-    global rp_w rp_segs rp_l
+    global rp_w rp_segs rp_l rp_pitch
     set xe [expr {$x0 + $rp_l}]
-    for {set i 0} {$i < $rp_segs} {incr i} {
-        set y [expr {$y0 + $i}]
+    for {set i -1} {$i <= $rp_segs} {incr i} {
+        set y [expr {$y0 + $i * $rp_pitch}]
         r pres $x0 [expr {$y - $rp_w / 2}] $xe [expr {$y + $rp_w / 2}]
         r poly [expr {$x0 - 0.43}] [expr {$y - $rp_w / 2}] $x0 [expr {$y + $rp_w / 2}]
         r poly $xe [expr {$y - $rp_w / 2}] [expr {$xe + 0.43}] [expr {$y + $rp_w / 2}]
         cut pc [expr {$x0 - 0.28}] $y
         cut pc [expr {$xe + 0.28}] $y
-        if {$i < $rp_segs - 1} {
+        if {$i >= 0 && $i < $rp_segs - 1} {
             set xj [expr {$i % 2 ? $x0 - 0.41 : $xe + 0.15}]
-            r m1 $xj [expr {$y - 0.18}] [expr {$xj + 0.26}] [expr {$y + 1.18}]
+            r m1 $xj [expr {$y - 0.18}] [expr {$xj + 0.26}] [expr {$y + $rp_pitch + 0.18}]
         }
     }
-    set ylast [expr {$y0 + $rp_segs - 1}]
-    r m1 [expr {$x0 - 1.45}] [expr {$ylast - 0.18}] [expr {$x0 - 0.15}] [expr {$ylast + 0.18}]
+    set ylast [expr {$y0 + ($rp_segs - 1) * $rp_pitch}]
+    set ylo [expr {$y0 - $rp_pitch}]
+    set yhi [expr {$ylast + $rp_pitch}]
+    foreach y [list $ylo $ylast $yhi] {
+        r m1 [expr {$x0 - 1.45}] [expr {$y - 0.18}] [expr {$x0 - 0.15}] [expr {$y + 0.18}]
+    }
+    foreach y [list $ylo $yhi] {
+        r m1 [expr {$xe + 0.15}] [expr {$y - 0.18}] [expr {$xe + 1.06}] [expr {$y + 0.18}]
+    }
+    r m1 [expr {$x0 - 1.45}] [expr {$ylo - 0.18}] [expr {$x0 - 1.19}] [expr {$yhi + 0.18}]
+    r m1 [expr {$xe + 0.8}] [expr {$ylo - 0.18}] [expr {$xe + 1.06}] [expr {$yhi + 0.18}]
     pin vr [expr {$x0 - 0.28}] $y0 1
-    pin vss [expr {$x0 - 1.3}] $ylast 1
+    pin vss [expr {$x0 - 1.32}] $ylast 1
 }
 
 # ---------------------------------------------------------------------------
@@ -616,32 +632,22 @@ proc build {hc} {
             set x [expr {[latch $x $y $map] + 2.0}]
         }
     }
-    singles 450.0 -27.0
 
-    # stacks and pair
-    set y -46.0
-    set x0 2.0
-    pair $x0 $y
-    set y [expr {$y - 7.0}]
+    singles 476.0 -27.0
+
+    # stacks and pair, two abreast, placed clear of the latch pins
+    pair 2.0 -46.0
+    set place {MSP {212.0 -45.0} MBP {5.0 -50.0} MR {226.5 -50.0} MD2 {14.0 -53.5} MD1 {123.7 -53.5}}
     foreach {name w l count per gate first last} $stacks {
-        if {$name eq "MD1"} {
-            stack $xd $yd $w $l $count $per $gate $first $last
-            continue
-        }
-        set x0 [expr {$x0 + 3.0}]
-        lassign [stack $x0 $y $w $l $count $per $gate $first $last] xe top
-        if {$name eq "MD2"} {
-            set xd [expr {$xe + 8.0}]
-            set yd $y
-        }
-        set y [expr {$y - ($count / $per) * 0.9 - 2.6}]
+        lassign [dict get $place $name] x y
+        stack $x $y $w $l $count $per $gate $first $last
     }
 
     # arrays and R_P above the channel
     set y [expr {$hc + 3.0}]
-    lassign [array 20.0 $y $::diode_p vglp enp] xr top
-    lassign [array 14.0 [expr {$top + 3.0}] $::diode_c vglc enc] xr top
-    resistor 26.0 [expr {$top + 3.0}]
+    lassign [array 25.6 $y $::diode_p vglp enp] xr top
+    lassign [array 16.0 [expr {$top + 3.0}] $::diode_c vglc enc] xr top
+    resistor 26.0 [expr {$top + 4.0}]
 }
 
 # ---------------------------------------------------------------------------
@@ -652,7 +658,8 @@ proc build {hc} {
 set ports {vdd vss load por_b cn vbp}
 for {set k 0} {$k < 8} {incr k} { lappend ports ptat$k ctat$k }
 build 0
-set hc [expr {[llength [lsort -unique [lmap p $pins {lindex $p 0}]]] * 0.7 + 1.0}]
+channel $pins 0.5 3
+set hc [expr {$rows * 0.6 + 1.0}]
 set dry 0
 build $hc
 channel $pins 0.5 3 {} $ports
