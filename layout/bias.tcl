@@ -166,14 +166,11 @@ proc mos {type cx y0 w l d gate s} {
 }
 
 # A row of single devices from x0; returns the right end.
-proc mos_row {list x0 y0 {prefix ""} {map {}}} {
+proc mos_row {list x0 y0} {
     set x $x0
     foreach {name type w l d gate s} $list {
         set head [expr {max($w, 0.3)}]
         set cx [expr {$x + 0.75 + $head / 2}]
-        foreach var {d gate s} {
-            set $var $prefix[expr {[dict exists $map [set $var]] ? [dict get $map [set $var]] : [set $var]}]
-        }
         set x [expr {[mos $type $cx $y0 $w $l $d $gate $s] + 0.45}]
     }
     return $x
@@ -191,7 +188,7 @@ proc tie {type x1 y x2 net} {
 }
 
 # ---------------------------------------------------------------------------
-# Channel: one track a net, vertical stubs from each pin
+# Channel: horizontal tracks, vertical stubs from each pin
 # ---------------------------------------------------------------------------
 
 # Tracks run on metal t, stubs on metal t+1, and pins on lower metals get a

@@ -31,7 +31,7 @@ for layer in view.each_layer():
     layer.visible = key in colours
     if key in colours:
         layer.fill_color = layer.frame_color = int(colours[key][1:], 16)
-        layer.dither_pattern = 0 if key in ((31, 0), (1, 0)) else 5
+        layer.dither_pattern = 1 if key == (31, 0) else 0 if key in ((1, 0), (128, 0)) else 5
         layer.transparent = False
 view.zoom_fit()
-view.save_image(image, 1200, 760)
+view.save_image(image, 1000, 480)
