@@ -62,7 +62,8 @@ set diode_c 100
 set switch_l 0.45
 proc switch_w {bit} { expr {max(1.0, (1 << $bit) * 0.03125)} }
 
-# trim latch: devices drain gate source, PMOS w=0.15 l=0.5, NMOS w=0.15 l=0.13
+# trim latch: w l of each kind, then devices drain gate source
+set latch_size {lvp {0.15 0.5} lvn {0.15 0.13}}
 set latch_p {
     MP1 loadb load    vdd
     MP2 p2    d       vdd
@@ -251,13 +252,13 @@ proc channel {pinlist y0 t {extra {}} {labels {}}} {
 # The local channel takes Metal2 tracks and Metal3 stubs, so Metal4 stays
 # free for the core's stubs. Outer pins sit on the local tracks at the right.
 proc latch {x0 y0 map} {
-    global pins latch_p latch_n
+    global pins latch_p latch_n latch_size
     set saved $pins
     set pins {}
     set p {}
-    foreach {name d gate s} $latch_p { lappend p $name lvp 0.15 0.5 $d $gate $s }
+    foreach {name d gate s} $latch_p { lappend p $name lvp {*}[dict get $latch_size lvp] $d $gate $s }
     set n {}
-    foreach {name d gate s} $latch_n { lappend n $name lvn 0.15 0.13 $d $gate $s }
+    foreach {name d gate s} $latch_n { lappend n $name lvn {*}[dict get $latch_size lvn] $d $gate $s }
     set well [mos_row $p $x0 [expr {$y0 + 1.0}]]
     tie nsd [expr {$x0 - 1.0}] $y0 $well vdd
     r nwell [expr {$x0 - 1.4}] [expr {$y0 - 0.4}] [expr {$well + 0.4}] [expr {$y0 + 2.6}]
