@@ -11,7 +11,7 @@ CORNER   ?= tt
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout main check test signoff pending bench crossings supply_step clean
+.PHONY: all netlists layout extracted main check test signoff pending bench crossings supply_step clean
 
 all: netlists
 
@@ -61,6 +61,13 @@ build/layout/bias.gds: layout/bias.tcl layout/extblock.py
 	@if grep '^Error' $(@D)/bias.log; then rm -f $@; exit 1; fi
 	$$PYTHON_EXE layout/extblock.py $@ bias
 
+# Magic's extraction with the parallel units of each bit merged
+extracted: build/extracted/bias_merged.spice
+
+build/extracted/bias_merged.spice: build/layout/bias.gds build/netlist/bias.spice spantick/merge.py
+	signoff extract -D merged= signoff/spantick_bias.toml bias
+	$(PYTHON) -m spantick.merge build/extracted/bias.spice $@
+
 doc/bias_layout.png: build/layout/bias.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py $< $@
 
@@ -78,7 +85,7 @@ test: .venv/done netlists
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any of them fails
-signoff: .venv/done netlists layout
+signoff: .venv/done netlists layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff pending

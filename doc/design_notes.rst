@@ -571,3 +571,50 @@ resistor the reference spans 1.2 % over the supply and the start-up
 residual reaches 7.4 pA, both beyond their limits at ff_hot. The idle bench
 stops early at every crossing (note 3.21). These cases are listed under
 crossings in signoff/pending until the blocks are mended.
+
+6. Bias core layout
+===================
+
+6.1 Floorplan. layout/bias.tcl draws the whole bias core in Magic from one
+table of device sizes. Each mirror array is one row of 1 µm by 20 µm
+thick-oxide stacks with a dummy column at each end, the bits spread from
+the centre outward in symmetric pairs, and each bit's drain switch at the
+end of its drain track. The PTAT pair is drawn as dummy, M2, M1, M2,
+dummy rows under shared gate bars. R_P is 100 straight rppd segments of
+490.72 µm with a dummy segment on each side. Every block reaches a shared
+channel of Metal3 tracks through Metal4 stubs, and every port is labelled
+on its track. The core measures 134,532 µm² (signoff's bias.area_um2),
+about 1.7 times the plan's estimate, with R_P's length setting the width.
+
+6.2 Ties and first DRC findings. Magic's ntap and ptap types are ties of
+isolated wells in this kit and wrote nBuLay under every well and SubCut
+over every substrate tie, so the ties are plain diffusion ties. The first
+KLayout run found thick-oxide ties 0.60 µm from the well edge (NW.e1,
+0.62 µm needed), EXTBlock gaps of 0.14 µm between resistor segments
+(EXTB.b, now one closed shape), thin and thick wells 0.5 µm apart (NW.b)
+and a switch gate contact 0.174 µm from its drain metal (M1.b). Each was
+moved. Via pads on one channel column 0.12 µm apart (M3.b, M4.b) led to a
+check in the script that stops on stubs of two nets closer than 0.22 µm.
+
+6.3 Area steps. Array, R_P and channel pitches of 1.25 µm, 0.8 µm and
+0.6 µm gave 149,130 µm². Shared channel rows for nets whose spans do not
+overlap gave 141,710 µm², stacks and pair placed two abreast 133,580 µm²,
+and the R_P dummy segments brought it to 134,532 µm² (each from `signoff
+run --only drc,lvs` on a copy of the project).
+
+6.4 Run time of the extracted core. Magic gives each of the 1,300 array
+units its own device, and a corner of ref_start ran for over 90 minutes on
+that netlist, against about a minute on the schematic, where each bit is one
+device with m. spantick/merge.py merges parallel copies with equal nets and
+sizes into one device with m, sums capacitors between the same nets, and
+drops the two R_P dummy segments, whose far ends share a net of their own
+(1,901 devices become 608). signoff's own check that the merged netlist is
+an extraction of the cell passed. A first merge that kept the dummies was
+refused, because they left an rppd end on vss that the schematic lacks.
+
+6.5 Wiring loads. The extraction puts 22.8 fF on cn, 17.3 fF on vbp,
+40.0 fF on gp, 50.0 fF on gpc and 56.6 fF on gnc, against estimates of
+40 fF, 20 fF, 15 fF, 15 fF and none. The estimates are gone from bias.sp
+and trim_array.sp, and the whole circuit carries cn's and vbp's extracted
+wiring at its top level until the extracted core replaces the schematic
+there.

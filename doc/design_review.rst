@@ -260,10 +260,11 @@ that will cover it stands in signoff/pending.
      - The temperature row is judged on the schematic bias, so a layout
        error would pass.
      - serious
-     - A configuration of kind analog for bias. It exists with an empty
-       layout, and the trim bench moves to the extracted core once it is
-       drawn.
-     - signoff run of signoff/spantick_bias.toml (bias_startup listed)
+     - A configuration of kind analog for the drawn bias core, with DRC,
+       LVS and its start-up row on the extracted netlist. The trim bench
+       still runs on the schematic core (listed in signoff/pending).
+     - signoff run of signoff/spantick_bias.toml (drc, lvs, bias_startup;
+       the layout fault unit_drain_misrouted is caught by lvs)
    * - R28
      - A ring period costs 241 s, and a larger step stops at the first
        hand-offs.
