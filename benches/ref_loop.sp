@@ -30,7 +30,7 @@ ccas ac   gkck 1
 * transient one, which at ss_cold left the loops away from their running
 * state and read 0.917. The copies are therefore brought to their running
 * state by releasing a hold (bhold) in a DC sweep, as in ref_dc. Each held
-* node then gets a clamp to its running voltage through 1 Ohm and 1 TH, so
+* node then gets a clamp to its running voltage through 1e15 Ohm and 1 TH, so
 * that the operating point of the AC run is that state, while the clamps
 * pass less than 1e-10 S from 0.01 Hz up.
 .option gmin=1e-15

@@ -157,6 +157,18 @@ failed"), so signoff counted no row going from pass to fail. The fault is
 listed in signoff/pending until the patched bench gives a value in every
 sample.
 
+1.19 Loop gain at ss_cold. The loop bench read 0.917 at ss_cold because
+its plain operating point fell back to ngspice's transient one, which left
+the self-biased copies away from their running state. The copies are now
+brought there by releasing a running hold in a DC sweep, as in ref_dc, and
+each held node keeps a 1e15 Ohm and 1 TH clamp to its running voltage for
+the AC run. The bench reads 0.69 at tt, 0.66 at ss_cold and 0.71 at
+ff_hot (`signoff sim signoff/spantick.toml ref_loop --corner
+tt,ss_cold,ff_hot` on db20205), with R_P at its running 20.2 mV to
+20.3 mV. A reworked start_margin bench of the same branch, which walked
+from the running to the zero state in one sweep, left 5 of its 90 runs
+without a value and was not taken.
+
 2. Trim arrays
 ==============
 
@@ -508,6 +520,17 @@ large enough for ff_hot would make the one-LSB step at ss_cold about 3 %.
 At ss_cold the stage ramp inside the search never tripped within its 4 ms,
 after operating points that needed the transient fallback at every
 temperature.
+
+4.7 Search at ss_cold after the stage ramp fix. The stage ramp now starts
+from the running point found by releasing the hold, with trtol=1 and a
+5 µs step to the trip, and trips at ss_cold (414 mV at 27 °C, 438 mV at
+0 °C). The search then stops on the spread of the CTAT line, as at ff_hot
+but the other way: at 0 °C the CTAT unit is 11.1 pA and the PTAT unit
+1.55 pA, so the share that balances 0 °C and 70 °C is 0.773 PTAT and the
+target period needs codes beyond 255 (`signoff sim signoff/spantick.toml
+trim --corner ss_cold` on db20205). The CTAT generator's spread over the
+corners, 0.15 nA to 1.2 nA, is the one open cause of both corners
+(notes 1.17 and 4.6).
 
 5. Crossings of the ranges
 ==========================
