@@ -35,17 +35,17 @@ xtop  vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
 ctick tick 0 50f
 
 * ---------------------------------------------------------------------------
-* Operating point
+* Start state
 * ---------------------------------------------------------------------------
-* Same simulator options and reference seeds as benches/ring_start.inc,
-* without its por_b hold, so the por sits in its own released state and only
-* the no-token detector can set stage 1. With the default gmin of 1e-12 the
-* operating point fails and the transient operating point that replaces it
-* starts from power-on.
+* The start state of the ring bench, with the tokens of stages 1 and 5 set
+* by start_one and start_five. Every load is empty and the detector is held
+* at "occupied", the state just after a token was lost or doubled, because a
+* free detector would set stage 1 at once and hide its delay. The por is in
+* its released state, so only the detector can set stage 1.
 
-.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
+.include benches/ring_start.inc
 
-* The first steps after the .ic state are held to 0.5 us by the corners
+* The first steps after the start state are held to 0.5 us by the corners
 * of a source that drives only its own resistor. With the 20 us step limit
 * alone, the zero-token run stopped at its first time point.
 vpace pace 0 pwl(
@@ -67,31 +67,6 @@ vpace pace 0 pwl(
 + 60u 0 )
 rpace pace 0 1k
 
-.nodeset v(xtop.xbias.gn)=0.15 v(xtop.xbias.gnc)=0.28 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}
-.nodeset v(xtop.xbias.vglp)={vdd - 0.4} v(xtop.xbias.vglc)={vdd - 0.4}
-.nodeset v(xtop.xbias.xref.c)={vdd}
-
-* token latches, stages 1 and 5 set by one and five
-.param one=0 five=0
-.ic v(xtop.token1)={vdd * one}          v(xtop.xring.tokenb1)={vdd * (1 - one)}
-.ic v(xtop.xring.token2)=0              v(xtop.xring.tokenb2)={vdd}
-.ic v(xtop.xring.token3)=0              v(xtop.xring.tokenb3)={vdd}
-.ic v(xtop.xring.token4)=0              v(xtop.xring.tokenb4)={vdd}
-.ic v(xtop.xring.token5)={vdd * five}   v(xtop.xring.tokenb5)={vdd * (1 - five)}
-.ic v(xtop.xring.token6)=0              v(xtop.xring.tokenb6)={vdd}
-.ic v(xtop.xring.token7)=0              v(xtop.xring.tokenb7)={vdd}
-.ic v(xtop.xring.token8)=0              v(xtop.xring.tokenb8)={vdd}
-.ic v(xtop.xring.token9)=0              v(xtop.xring.tokenb9)={vdd}
-
-* Every load capacitor is held empty and the detector is held at "occupied",
-* the state just after a token was lost or doubled. A charging stage has no
-* DC solution of its own, and a free detector would set stage 1 in the
-* operating point, which hides its delay.
-.ic v(xtop.xring.xstage1.q)=0 v(xtop.xring.xstage2.q)=0 v(xtop.xring.xstage3.q)=0
-.ic v(xtop.xring.xstage4.q)=0 v(xtop.xring.xstage5.q)=0 v(xtop.xring.xstage6.q)=0
-.ic v(xtop.xring.xstage7.q)=0 v(xtop.xring.xstage8.q)=0 v(xtop.xring.xstage9.q)=0
-.ic v(xtop.xring.occupied)={vdd} v(xtop.xring.start)=0 v(xtop.xring.startb)={vdd}
-
 * ---------------------------------------------------------------------------
 * Zero tokens, then two tokens
 * ---------------------------------------------------------------------------
@@ -100,6 +75,8 @@ rpace pace 0 1k
 * make-before-break hand-off is not taken for a second token.
 
 .control
+alterparam start_one=0
+reset
 save v(vdd) v(tick) v(xtop.por_b) v(xtop.xring.occupied) v(xtop.xring.startb)
 + v(xtop.xring.xstage1.q) v(xtop.xring.xstage5.q)
 + v(xtop.token1) v(xtop.xring.token5)
@@ -225,8 +202,8 @@ foreach tokens 0 2
     end
   end
 
-  alterparam one=1
-  alterparam five=1
+  alterparam start_one=1
+  alterparam start_five=1
   reset
 end
 .endc
