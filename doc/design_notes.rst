@@ -461,6 +461,35 @@ tunnelling of the on devices adds 8 pA each. Nine stages give about
 point reads 35.4 nA with por_b held low (bias 12.0 nA, ring 18.0 nA, por
 4.7 nA, driver 0.7 nA).
 
+3.22 Start of the ring runs at ss_cold. The operating point of the whole
+circuit fails at ss (0 °C or 27 °C, 1.1 V or 1.2 V) and at tt 0 °C 1.1 V,
+also with 1 TΩ or 1 GΩ shunts, itl1 of 1,000, other seeds, abstol of
+1e-12 or .ic on the nine bias nodes, and the bias core alone fails the same
+way. ngspice then falls back to its supply ramp, which drops every .ic, so
+the run began in the power-on state: at ss_cold the CTAT gate line took
+about 12 ms to fall from 1.09 V to 0.55 V and stage 1 began charging after
+about 11 ms. The stops after 14 ms to 20 ms of note 3.17 were the first
+hand-offs after that stall. benches/ring_start.inc now releases a hold on
+the bias in a DC sweep first, passes the nine bias node voltages on with
+alterparam, and starts the transient with 1 S pins on the bias nodes, the
+tokens, the loads, the detector and the por, released over 100 ns. The
+ring bench at ss_cold then finished on its second attempt (9.057 ms), the
+ff_hot recovery runs finished (zero tokens 0.00016 periods, two tokens
+0.229), and tt kept 10.2709 ms at 3,094 points a period.
+
+3.23 Hand-off stop. In every run that still stops (handoff at ss_cold at
+0.532 ms, the first attempt of the ring there at 6.06 ms), tripb1 is
+falling slowly through about 0.8 V, because the gate of its thick-oxide
+pull-down rises at about 25 mV/µs through a starved pull-up, and that edge
+sets stage 2's NAND latch. The latch is the only regenerating loop of the
+ring that is not starved, and it flips in nanoseconds within steps of
+0.3 µs to 0.8 µs, so Newton runs away. With 1 pF on token2 and tokenb2 (a
+private copy) the first three hand-offs passed and the run stopped at
+2.07 ms on token2. Starving both latch gates from vbp is the next step and
+is not tried. The search's 1.1 V deck, rebuilt with the new start, kept
+one token at every hand-off through 10.03 ms, so the second token of note
+3.19 points to a numerical cause.
+
 4. Trim search
 ==============
 
