@@ -490,6 +490,17 @@ is not tried. The search's 1.1 V deck, rebuilt with the new start, kept
 one token at every hand-off through 10.03 ms, so the second token of note
 3.19 points to a numerical cause.
 
+3.24 Trim at tt with the new ring start. With the ring runs started from
+the bias running state, the search at tt chose codes 145 and 122 and read
+10.014 ms, a temperature deviation of 3.24 % (10.001 ms at 0 °C, 9.690 ms
+at 70 °C), a supply span of 0.39 % (9.994 ms at 1.1 V, 10.033 ms at
+1.3 V), 6.73 nA, a step of 0.60 % and a headroom of 75.9 % (`signoff sim
+signoff/spantick.toml trim --corner tt` on f460965). The 60.1 % and
+64.8 % of the CI run of 9c9f4bf came from the stalled start and the second
+token of note 3.19. At ss_cold the ring, handoff and recovery benches of
+the same commit still stop at a hand-off ("trouble with node ptat0" at
+1.03 ms, 1.56 ms and 2.03 ms).
+
 4. Trim search
 ==============
 
