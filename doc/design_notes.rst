@@ -169,6 +169,32 @@ tt,ss_cold,ff_hot` on db20205), with R_P at its running 20.2 mV to
 from the running to the zero state in one sweep, left 5 of its 90 runs
 without a value and was not taken.
 
+1.20 Start-up at ss_cold. The leaker MLEAK passes 0.46 pA at ss_cold,
+18 pA at tt and 642 pA at ff_hot (one device at half supply), where it
+takes 660 pA of the 800 pA sense current. After a ramp or the release of a
+clamp, gp settles slowly, so the sense copy carries tens of picoamperes for
+milliseconds and holds c at vdd. In ref_zero at ss_cold MSTART passed
+20 fA and R_P reached 0.7 mV after 30 ms. A threshold referred to a
+leakage current spreads about 1,400 times over the corners, so no sizing
+of this start-up meets the settling rows at ss_cold, and the start-up needs
+a threshold that does not rest on leakage. ref_slow and ref_zero still set
+rshunt=1e12 for their transients, which is listed in signoff/pending.
+
+1.21 Unit counts of the line diodes. To fit the opposite spreads of the
+two units (at 27 °C the CTAT unit runs from 9.2 pA at ss to 1.9 pA at ff,
+the PTAT unit from 1.8 pA to 3.9 pA), a branch cut the CTAT line diodes
+from 100 to 70 units and the PTAT diodes from 38 to 30. With 70 CTAT and
+38 PTAT units the search gave a value at ff_hot for the first time:
+9.974 ms at codes 34 and 194, a headroom of 31.4 %, a step of 0.76 % and a
+supply span of 0.36 %, but a temperature deviation of 13.2 % (9.23 ms at
+0 °C, 8.66 ms at 70 °C) and 13.3 nA. At tt the same design read 10.008 ms,
+3.00 % and 0.85 % at codes 144 and 86. With 30 PTAT units the search at
+ss_cold chose 207 and 55 and stopped in its first ring run, and the
+default-code period at ff_hot fell to 5.29 ms. The change was not merged,
+because the drawn core has the old counts and the tt and ff_hot trims were
+not repeated with 30 PTAT units. The CTAT step at ss_cold would rise to
+about 1.6 %.
+
 2. Trim arrays
 ==============
 
