@@ -195,6 +195,14 @@ because the drawn core has the old counts and the tt and ff_hot trims were
 not repeated with 30 PTAT units. The CTAT step at ss_cold would rise to
 about 1.6 %.
 
+1.22 Slow ramp without the estimated loads. Once the estimated wire loads
+left the schematic of bias, the reference settled 5.09 ms after the 100 ms
+ramp at ss_cold, against 2.54 ms before and a limit of 5 ms (CI run of
+8574903). The extraction puts more on gp and gpc (40 fF and 50 fF) than
+the removed estimates (15 fF each), so the figure on the extracted core is
+not better. The row is listed, and the bench still runs with shunts
+(note 1.20).
+
 2. Trim arrays
 ==============
 
