@@ -46,49 +46,57 @@ The top level, spice/spantick.sp, has the following ports.
 ## 3. Results
 
 The figures below are from the schematic, taken by `signoff run
-signoff/spantick.toml` in the CI run of commit 9c9f4bf (`.ci/run` on a
-clean clone, 8 cores). Every row of the specification and of the design
-review is listed in signoff/spantick.toml, and every unmet row, with its
-reason, in signoff/pending. A dash marks a corner where the run stopped and
-gave no value. Figures marked as an estimate come from .noise.
+signoff/spantick.toml` in the CI run of commit 8574903 (`.ci/run` on a
+clean clone, 8 cores, 20 minutes for both configurations). Every row of the
+specification and of the design review is listed in signoff/spantick.toml,
+and every unmet row, with its reason, in signoff/pending. A dash marks a
+corner where the run stopped and gave no value.
 
 | Figure                                       | tt      | ss_cold | ff_hot | Limit         | Bench        |
 |----------------------------------------------|---------|---------|--------|---------------|--------------|
 | Period at the default code 128/128 (ms)      | 10.27   | -       | 6.77   | 5 to 20       | ring         |
 | Period after trim, 27 C, 1.2 V (ms)          | 10.01   | -       | -      | 9.9 to 10.1   | trim         |
-| Trimmed codes PTAT / CTAT                    | 142/124 | -       | -      |               | trim         |
-| Period over 0 C to 70 C (%)                  | 60.1    | -       | -      | 4             | trim         |
-| Period from 1.1 V to 1.3 V (%)               | 64.8    |         |        | 2 (tt)        | trim         |
-| Supply current after trim (nA)               | 6.72    |         |        | 8 (tt)        | trim         |
+| Trimmed codes PTAT / CTAT                    | 145/122 | -       | -      |               | trim         |
+| Period over 0 C to 70 C (%)                  | 3.24    | -       | -      | 4             | trim         |
+| Period from 1.1 V to 1.3 V (%)               | 0.39    |         |        | 2 (tt)        | trim         |
+| Supply current after trim (nA)               | 6.73    |         |        | 8 (tt)        | trim         |
 | Largest one-LSB step (%)                     | 0.60    | -       | -      | 1.5           | trim         |
-| Code headroom (%)                            | 79.6    | -       | -      | 24            | trim         |
-| Third period after a 10 us ramp (%)          | 15.4    | -       | -      | 10            | startup      |
-| Untrimmed period sigma over mean, 30 samples | 0.057   |         |        | 0.08 (tt)     | mismatch     |
-| Accepted time points of one ring period      | 3,055   | -       | 2,800  | 1,500         | ring         |
-| Reference loop return ratio                  | 0.69    | 0.92    | 0.71   | 0.9           | ref_loop     |
-| Reference settling after a 10 us ramp (ms)   | 2.11    | -       | 0.87   | 5             | ref_start    |
-| Reference settling after a 100 ms ramp (ms)  | 0       | 2.54    | 0      | 5             | ref_slow     |
-| Reference from the zero-current state (ms)   | 6.73    | -       | 0.77   | 5             | ref_zero     |
+| Code headroom (%)                            | 75.9    | -       | -      | 24            | trim         |
+| Third period after a 10 us ramp (%)          | -       | -       | -      | 10            | startup      |
+| Untrimmed period sigma over mean, 30 samples | 0.058   |         |        | 0.08 (tt)     | mismatch     |
+| Reference loop return ratio                  | 0.69    | 0.66    | 0.71   | 0.9           | ref_loop     |
+| Reference settling after a 10 us ramp (ms)   | 0.81    | 9.26    | 0.81   | 5             | ref_start    |
+| Reference settling after a 100 ms ramp (ms)  | 0       | 5.09    | 0      | 5             | ref_slow     |
+| Reference from the zero-current state (ms)   | 6.58    | -       | 0.77   | 5             | ref_zero     |
 | Start-up drive over zero-state leakage, worst of 30 | 22,637 | 159,721 | 2,055 | 10     | start_margin |
-| Reference current span, 1.1 V to 1.3 V (%)   | 0.04    | 0.01    | 0.54   | 0.6           | ref_dc       |
-| CTAT current span, 1.1 V to 1.3 V (%)        | 0.12    | 0.05    | 0.78   | 0.3           | ref_dc       |
+| Reference settling, worst of 30 samples (ms) | 1.00    |         |        | 5 (tt)        | ref_start    |
+| Reference current span, 1.1 V to 1.3 V (%)   | 0.04    | 0.02    | 0.54   | 0.6           | ref_dc       |
+| CTAT current span, 1.1 V to 1.3 V (%)        | 0.12    | 0.06    | 0.79   | 0.3           | ref_dc       |
 | Start-up residual current (pA)               |         |         | 0.11   | 2             | ref_dc       |
 | Array output at code 0 (LSB)                 |         |         | 0.028  | 0.1           | array        |
-| Carry step, mean plus 3 sigma of 30 (%)      | 0.93    |         |        | 1.5           | carry        |
-| Charge of a code change 127 to 128 (fC)      | 59.5    |         |        | 100           | code_charge  |
+| Unit V_SD at full code (mV)                  | 840     | 586     | 1,060  | 100           | array        |
+| Carry step, mean plus 3 sigma of 30 (%)      | 0.94    |         |        | 1.5           | carry        |
+| Charge of a code change 127 to 128 (fC)      | 59.3    |         |        | 100           | code_charge  |
 | Hold switch off current at V_TRIP (pA)       |         |         | 0.13   | 5             | hold_leak    |
 | Hand-offs over three periods, token outputs  | 27      | -       | 27     | 27            | handoff      |
-| Two-token recovery (periods)                 | 0.22    | -       | -      | 1             | recovery     |
-| Effective trip point (mV)                    | 331     | -       | 250    | recorded      | stage_ramp   |
+| Two-token recovery (periods)                 | 0.22    | -       | 0.23   | 1             | recovery     |
+| Accepted time points of one ring period      | 3,058   | -       | 2,889  | 1,500         | ring         |
+| Effective trip point (mV)                    | 331     | 413     | 250    | recorded      | stage_ramp   |
 
-All figures are from the schematic. The settling times are taken against
-the running current of a separate operating point, and a settling time of
-0 ms means that the reference was within 5 % before the supply was full.
-At ss_cold every whole-circuit run stops with "timestep too small" at a
-hand-off now that no deck sets 1 TΩ shunts (design note 3.17). In the trim
-search at tt the 1.1 V ring run carried a second token from 4.47 ms on, and
-the 0 °C run stalled for 21 ms before its first edge, which is what the
-temperature and supply figures show (signoff/pending).
+The settling times are taken against the running current of a separate
+operating point, and 0 ms means that the reference was within 5 % before
+the supply was full. The ring runs now start from the bias core's running
+state, which a released hold finds before the transient (design note
+3.22). At ss_cold the whole-circuit runs still stop with "timestep too
+small" at a hand-off, where a NAND latch flips within one time step
+(design note 3.23). The trim search stops at ss_cold and ff_hot because
+the CTAT unit spreads from 11 pA to 1.9 pA over the corners, so the target
+period needs codes beyond 255 (design notes 4.6 and 4.7).
+
+The drawn bias core is judged by signoff/spantick_bias.toml on its
+extraction in the same CI run: DRC 0 errors, LVS match, the layout fault
+caught, and the reference settled 2.41 ms after a 10 us ramp at tt and
+1.36 ms at ff_hot. At ss_cold that run stops at its 10 minute limit.
 
 ## 4. Use
 
