@@ -276,14 +276,18 @@ that will cover it stands in signoff/pending.
      - The trim search and the low-supply ring runs use 1 TΩ shunts,
        which draw about 1.3 nA.
      - serious
-     - No deck sets rshunt. The ring still stops at ss_cold (design note
-       3.17).
+     - No ring deck sets rshunt, and the ring runs start from the bias
+       core's running state (design note 3.22). The ring still stops at a
+       hand-off at ss_cold (design note 3.23), and ref_slow and ref_zero
+       still set rshunt (listed).
      - ring, handoff, recovery and trim at ss_cold (listed)
    * - R30
      - The trim search gives no value at ss_cold.
      - serious
      - A stopped ring run is repeated with shorter steps, and the search
-       keeps the code whose own run came nearest the target.
+       keeps the code whose own run came nearest the target. The stage ramp
+       now trips at ss_cold, and the search stops there on the CTAT spread
+       (design note 4.7).
      - trim (period at every corner, confirm_runs)
    * - R31
      - ctat_gen spreads 4.5 to 1 over the corners and moves 12 % over the
