@@ -46,8 +46,8 @@ The top level, spice/spantick.sp, has the following ports.
 ## 3. Results
 
 The figures below are from the schematic, taken by `signoff run
-signoff/spantick.toml` in the CI run of commit 8574903 (`.ci/run` on a
-clean clone, 8 cores, 20 minutes for both configurations). Every row of the
+signoff/spantick.toml` in the CI run of commit cd99115 (`.ci/run` on a
+clean clone, 8 cores, 1,306 s in all, exit 0). Every row of the
 specification and of the design review is listed in signoff/spantick.toml,
 and every unmet row, with its reason, in signoff/pending. A dash marks a
 corner where the run stopped and gave no value.
