@@ -3,6 +3,9 @@ array: static figures of both trim arrays on the charging node
 * array.sp  static figures of both trim arrays
 * ---------------------------------------------------------------------------
 
+* The arrays are judged from their schematics on lines of their own.
+.include build/netlist/trim_latch.spice
+.include build/netlist/trim_bit.spice
 .include spice/trim_array.sp
 
 * ---------------------------------------------------------------------------

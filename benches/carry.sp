@@ -3,6 +3,9 @@ carry: largest trim step at the major carries
 * carry.sp  largest trim step at the major carries
 * ---------------------------------------------------------------------------
 
+* The arrays are judged from their schematics on lines of their own.
+.include build/netlist/trim_latch.spice
+.include build/netlist/trim_bit.spice
 .include spice/trim_array.sp
 
 * ---------------------------------------------------------------------------

@@ -3,6 +3,9 @@ code_charge: charge released into the charging node by a code change
 * code_charge.sp  charge of a latched code change from 127 to 128
 * ---------------------------------------------------------------------------
 
+* The arrays are judged from their schematics on lines of their own.
+.include build/netlist/trim_latch.spice
+.include build/netlist/trim_bit.spice
 .include spice/trim_array.sp
 
 * ---------------------------------------------------------------------------

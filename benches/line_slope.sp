@@ -3,6 +3,12 @@ line_slope: temperature slopes of the PTAT and CTAT line currents
 * line_slope.sp  PTAT and CTAT line current slopes
 * ---------------------------------------------------------------------------
 
+* The line currents are read in devices of the reference by name, which the
+* extraction renumbers, so ref_core and ctat_gen are simulated from their
+* schematics.
+.include build/netlist/ref_core.spice
+.include build/netlist/ctat_gen.spice
+
 * ---------------------------------------------------------------------------
 * Reference and CTAT generator with their line diodes
 * ---------------------------------------------------------------------------

@@ -34,15 +34,19 @@ xmp 0 vbp ring ring sg13_lv_pmos w=1u l=10u
 * one. The line currents and the replicas do not depend on the code, but
 * i_ch_na is taken at whatever code the latches settle in.
 
-* Code-128 replicas of each array's bits read I_PTAT and I_CTAT alone.
 eprobe probe 0 vdd 0 1
-* Their drains sit 0.6 V below the supply, so the spans are those of the
-* line currents and not of a replica's output resistance.
-eline  dline 0 vdd 0 1
-vptat  dp dline -0.6
-vctat  dc dline -0.6
-xptat  probe 0 xbias.vglp probe dp trim_bit units=128
-xctat  probe 0 xbias.vglc probe dc trim_bit units=128
+
+* Replicas of the two line diodes, with their drains held at the line
+* voltages, read the line currents. The extraction renumbers the devices of
+* the core, so no device inside it is probed by name.
+xlpa  lpm xbias.vglp probe probe sg13_hv_pmos w=1u l=20u m=38
+xlpb  lpd xbias.vglp lpm probe sg13_hv_pmos w=1u l=20u m=38
+vlp   lpd lpf 0
+elp   lpf 0 xbias.vglp 0 1
+xlca  lcm xbias.vglc probe probe sg13_hv_pmos w=1u l=20u m=100
+xlcb  lcd xbias.vglc lcm probe sg13_hv_pmos w=1u l=20u m=100
+vlc   lcd lcf 0
+elc   lcf 0 xbias.vglc 0 1
 
 * A copy of the start-up device at its own voltages reads the residual.
 erep   rep 0 xbias.gnc 0 1
@@ -71,12 +75,9 @@ bhold9 xbias.xctat.n1  0 i = (v(xbias.xctat.n1) - 0.12) * pow(10, -v(hold))
 * running hold, so none of them needs ngspice's transient fallback. The
 * nested sweeps release the hold again at each value of the outer source.
 .control
-save all @n.xbias.xctat.xmc.nsg13_lv_nmos[ids] @n.xbias.xref.xmspc.nsg13_lv_nmos[ids]
 let steps = 41
 
-* The CTAT and PTAT line currents are read in the cascodes that feed the two
-* line diodes, and their slopes come from the line_slope bench. The code-128 replicas add their own drain leakage, which at
-* ff_hot is several times the line current, so they are printed only.
+* The slopes of the line currents come from the line_slope bench.
 
 * ---------------------------------------------------------------------------
 * At the corner temperature
@@ -90,20 +91,16 @@ set vsup = "$&tmp"
 let tmp = v(vdd)[last] - 0.25
 set cntop = "$&tmp"
 let vmid = v(xbias.xref.vr)[last]
-let icmid = @n.xbias.xctat.xmc.nsg13_lv_nmos[ids][last]
+let icmid = i(vlc)[last]
 let ich_na = i(vcn)[last] * 1e9
 let ibias_na = (-i(vdd)[last] - i(vcn)[last]) * 1e9
-let iptat_na = i(vptat)[last] * 1e9
-let ictat_na = i(vctat)[last] * 1e9
 let ctat_line_na = icmid * 1e9
-let ptat_line_na = @n.xbias.xref.xmspc.nsg13_lv_nmos[ids][last] * 1e9
+let ptat_line_na = i(vlp)[last] * 1e9
 let res_pa = -i(vrep)[last] * 1e12
 let vr_mv = vmid * 1e3
 echo "vr_running_mv = $&vr_mv"
 echo "i_ch_na = $&ich_na"
 echo "i_bias_na = $&ibias_na"
-echo "i_ptat_na = $&iptat_na"
-echo "i_ctat_na = $&ictat_na"
 echo "ctat_line_na = $&ctat_line_na"
 echo "ptat_line_na = $&ptat_line_na"
 echo "residual_pa = $&res_pa"
@@ -122,8 +119,8 @@ end
 dc vhold 0 20 0.5 vdd 1.1 1.3 0.2
 let vlow = v(xbias.xref.vr)[steps - 1]
 let vhigh = v(xbias.xref.vr)[2 * steps - 1]
-let iclow = @n.xbias.xctat.xmc.nsg13_lv_nmos[ids][steps - 1]
-let ichigh = @n.xbias.xctat.xmc.nsg13_lv_nmos[ids][2 * steps - 1]
+let iclow = i(vlc)[steps - 1]
+let ichigh = i(vlc)[2 * steps - 1]
 let span = 100 * abs(vhigh - vlow) / $vmid
 let cspan = 100 * abs(ichigh - iclow) / $icmid
 if $off = 1
@@ -155,9 +152,10 @@ end
 let cnspan = 100 * (top - bottom) / (total / count)
 echo "cn_span_pct = $&cnspan"
 
-* both arrays at code 0, in PTAT LSBs (the smaller unit)
+* both arrays at code 0, in PTAT LSBs (the smaller unit), one LSB being the
+* PTAT line current over its 38 diode units
 dc vhold 0 20 0.5
-let lsb = i(vptat)[steps - 1] / 128
+let lsb = i(vlp)[steps - 1] / 38
 set lsb = "$&lsb"
 alter vp7 dc = 0
 alter vc7 dc = 0

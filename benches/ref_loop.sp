@@ -3,6 +3,10 @@ ref_loop: return ratio of the self-biased loops of the reference
 * ref_loop.sp  return ratio of the self-biased loops of the reference
 * ---------------------------------------------------------------------------
 
+* The loops are broken at gate pins that the drawn core joins, so ref_core
+* is simulated from its schematic.
+.include build/netlist/ref_core.spice
+
 * ---------------------------------------------------------------------------
 * Two copies, each broken at one gate
 * ---------------------------------------------------------------------------

@@ -41,7 +41,7 @@ ctick tick 0 50f
 * ---------------------------------------------------------------------------
 
 .control
-save v(tick) v(vdd) v(xtop.cn) i(vdd) v(xtop.xbias.xptat.xbit7.drain) v(xtop.xbias.xctata.xbit7.drain)
+save v(tick) v(vdd) v(xtop.cn) i(vdd) v(xtop.xbias.xptat_xbit7_drain) v(xtop.xbias.xctata_xbit7_drain)
 
 * A run that a hand-off stops with "timestep too small" is repeated with the
 * truncation tolerance at trtol=1 and a shorter step limit. Whether a
@@ -81,12 +81,13 @@ echo "ring_attempts = $attempts"
 meas tran first  when v(tick)=$half fall=1
 meas tran second when v(tick)=$half fall=2
 meas tran cnmax max v(xtop.cn) from=first to=second
-meas tran ptat_drain max v(xtop.xbias.xptat.xbit7.drain) from=first to=second
-meas tran ctat_drain max v(xtop.xbias.xctata.xbit7.drain) from=first to=second
+meas tran ptat_drain max v(xtop.xbias.xptat_xbit7_drain) from=first to=second
+meas tran ctat_drain max v(xtop.xbias.xctata_xbit7_drain) from=first to=second
 meas tran iavg avg i(vdd) from=first to=second
 let period_ms = (second - first) * 1e3
 let stage_ms = period_ms / 9
-* source-drain voltage of the units of the largest bits, at their lowest
+* source-drain voltage of the units of the largest bits, at their lowest,
+* on the drain nets as the extraction names them
 let drain_max = ptat_drain
 if ctat_drain > ptat_drain
   let drain_max = ctat_drain

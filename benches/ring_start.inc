@@ -20,9 +20,14 @@
 * therefore found first by a DC sweep that releases a hold, as in the DC
 * benches of the reference, and the transient then starts with the core
 * pinned to that state.
+*
+* The core is its extraction, whose nets below the bias level are named
+* as x1_n, and signoff renames probes only below a cell instantiated in the
+* deck itself, not below xtop. So the nets inside ref_core and ctat_gen are
+* named here as extracted (xref_c for xref.c).
 .nodeset v(xtop.xbias.gn)=0.17 v(xtop.xbias.gnc)=0.3 v(xtop.xbias.gp)={vdd - 0.28} v(xtop.xbias.gpc)={vdd - 0.57}
 .nodeset v(xtop.xbias.vglp)={vdd - 0.4} v(xtop.xbias.vglc)={vdd - 0.4}
-.nodeset v(xtop.xbias.xref.c)={vdd} v(xtop.xbias.xctat.n2)=0.26 v(xtop.xbias.xctat.n1)=0.12
+.nodeset v(xtop.xbias.xref_c)={vdd} v(xtop.xbias.xctat_n2)=0.26 v(xtop.xbias.xctat_n1)=0.12
 
 vbias_hold bias_hold 0 20
 bbias_hold1 xtop.xbias.gn       0 i = (v(xtop.xbias.gn) - 0.17) * pow(10, -v(bias_hold))
@@ -31,9 +36,9 @@ bbias_hold3 xtop.xbias.gp       0 i = (v(xtop.xbias.gp) - v(vdd) + 0.28) * pow(1
 bbias_hold4 xtop.xbias.gpc      0 i = (v(xtop.xbias.gpc) - v(vdd) + 0.57) * pow(10, -v(bias_hold))
 bbias_hold5 xtop.xbias.vglp     0 i = (v(xtop.xbias.vglp) - v(vdd) + 0.4) * pow(10, -v(bias_hold))
 bbias_hold6 xtop.xbias.vglc     0 i = (v(xtop.xbias.vglc) - v(vdd) + 0.4) * pow(10, -v(bias_hold))
-bbias_hold7 xtop.xbias.xref.c   0 i = (v(xtop.xbias.xref.c) - v(vdd)) * pow(10, -v(bias_hold))
-bbias_hold8 xtop.xbias.xctat.n2 0 i = (v(xtop.xbias.xctat.n2) - 0.26) * pow(10, -v(bias_hold))
-bbias_hold9 xtop.xbias.xctat.n1 0 i = (v(xtop.xbias.xctat.n1) - 0.12) * pow(10, -v(bias_hold))
+bbias_hold7 xtop.xbias.xref_c   0 i = (v(xtop.xbias.xref_c) - v(vdd)) * pow(10, -v(bias_hold))
+bbias_hold8 xtop.xbias.xctat_n2 0 i = (v(xtop.xbias.xctat_n2) - 0.26) * pow(10, -v(bias_hold))
+bbias_hold9 xtop.xbias.xctat_n1 0 i = (v(xtop.xbias.xctat_n1) - 0.12) * pow(10, -v(bias_hold))
 
 * ---------------------------------------------------------------------------
 * Pins of the start state
@@ -56,9 +61,9 @@ bstart_bias3 xtop.xbias.gp       0 i = {start_pinned} * (v(xtop.xbias.gp) - {sta
 bstart_bias4 xtop.xbias.gpc      0 i = {start_pinned} * (v(xtop.xbias.gpc) - {start_gpc}) * pow(10, -v(start_pin))
 bstart_bias5 xtop.xbias.vglp     0 i = {start_pinned} * (v(xtop.xbias.vglp) - {start_vglp}) * pow(10, -v(start_pin))
 bstart_bias6 xtop.xbias.vglc     0 i = {start_pinned} * (v(xtop.xbias.vglc) - {start_vglc}) * pow(10, -v(start_pin))
-bstart_bias7 xtop.xbias.xref.c   0 i = {start_pinned} * (v(xtop.xbias.xref.c) - {start_c}) * pow(10, -v(start_pin))
-bstart_bias8 xtop.xbias.xctat.n2 0 i = {start_pinned} * (v(xtop.xbias.xctat.n2) - {start_n2}) * pow(10, -v(start_pin))
-bstart_bias9 xtop.xbias.xctat.n1 0 i = {start_pinned} * (v(xtop.xbias.xctat.n1) - {start_n1}) * pow(10, -v(start_pin))
+bstart_bias7 xtop.xbias.xref_c   0 i = {start_pinned} * (v(xtop.xbias.xref_c) - {start_c}) * pow(10, -v(start_pin))
+bstart_bias8 xtop.xbias.xctat_n2 0 i = {start_pinned} * (v(xtop.xbias.xctat_n2) - {start_n2}) * pow(10, -v(start_pin))
+bstart_bias9 xtop.xbias.xctat_n1 0 i = {start_pinned} * (v(xtop.xbias.xctat_n1) - {start_n1}) * pow(10, -v(start_pin))
 
 bstart_token1  xtop.token1        0 i = (v(xtop.token1) - {vdd * start_one}) * pow(10, -v(start_pin))
 bstart_tokenb1 xtop.xring.tokenb1 0 i = (v(xtop.xring.tokenb1) - {vdd * (1 - start_one)}) * pow(10, -v(start_pin))
@@ -110,11 +115,11 @@ let start_value = v(xtop.xbias.vglp)[start_last]
 alterparam start_vglp = $&start_value
 let start_value = v(xtop.xbias.vglc)[start_last]
 alterparam start_vglc = $&start_value
-let start_value = v(xtop.xbias.xref.c)[start_last]
+let start_value = v(xtop.xbias.xref_c)[start_last]
 alterparam start_c = $&start_value
-let start_value = v(xtop.xbias.xctat.n2)[start_last]
+let start_value = v(xtop.xbias.xctat_n2)[start_last]
 alterparam start_n2 = $&start_value
-let start_value = v(xtop.xbias.xctat.n1)[start_last]
+let start_value = v(xtop.xbias.xctat_n1)[start_last]
 alterparam start_n1 = $&start_value
 alterparam start_pinned = 1
 reset

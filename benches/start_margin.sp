@@ -3,6 +3,11 @@ start_margin: start-up drive over the leakage that holds the zero-current state
 * start_margin.sp  start-up drive against the zero-current state
 * ---------------------------------------------------------------------------
 
+* The drawn core joins the start-up drain that this bench brings out, so
+* ref_core and ctat_gen are simulated from their schematics.
+.include build/netlist/ref_core.spice
+.include build/netlist/ctat_gen.spice
+
 * ---------------------------------------------------------------------------
 * Reference with its start-up drain brought out
 * ---------------------------------------------------------------------------

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from concurrent.futures import ThreadPoolExecutor
 
 from spantick import bench
-from spantick.search import COLD, CODE_MAX, HOT, LOW_END, ROOM, Corner, ring_period, trimmed_codes
+from spantick.search import COLD, CODE_MAX, HOT, LOW_END, ROOM, Corner, core_extracted, ring_period, trimmed_codes
 
 
 def measure():
@@ -31,7 +31,12 @@ def measure():
     step = 100 * max(unit_ptat, unit_ctat) / (LOW_END * current)
     headroom = 100 * (CODE_MAX / max(ptat, ctat) - 1)
 
+    # 1 when the bias core is its extraction, 0 for its schematic
+    extracted = core_extracted(corner.netlist)
+    print(f"bias core: {'extracted' if extracted else 'schematic'}, {corner.netlist}", file=sys.stderr)
+
     return {
+        "bias_extracted": float(extracted),
         "period_ms": period * 1e3,
         "tempco_pct": 100 * max(abs(cold.period / period - 1), abs(hot.period / period - 1)),
         "supply_span_pct": 100 * abs(high.period - low.period) / period,

@@ -51,10 +51,41 @@ class Corner:
                    os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
 
 
+def defined_cells(text):
+    """Names of the subcircuits that a netlist defines."""
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def core_extracted(netlist):
+    """True when the netlist holds the drawn bias core as extracted.
+
+    The schematic of bias instantiates ref_core, and the extraction is flat.
+    """
+    cells = defined_cells(Path(netlist).read_text())
+    return "bias" in cells and "ref_core" not in cells
+
+
+def flatten_core_names(text):
+    """Nets inside the bias core under their extracted names (xbias.xref.c is xbias.xref_c)."""
+    return re.sub(r"(?<=xbias\.)((?:\w+\.)+\w+)", lambda match: match.group(1).replace(".", "_"), text)
+
+
 def deck(corner, title, body, temp=None, vdd=None):
-    """Deck with the corner's models, the leaf cells and the levels above them."""
+    """Deck with the corner's models, the cells and the levels above them.
+
+    A level whose subcircuits the netlist already holds is left out. The
+    one-unit replicas of the trim search need trim_bit, which the drawn
+    core's extraction no longer defines, so its schematic is included then.
+    """
+    cells = defined_cells(Path(corner.netlist).read_text())
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+    for level in LEVELS:
+        if not defined_cells((ROOT / level).read_text()) & cells:
+            lines.append(f".include {ROOT / level}")
+    if "trim_bit" not in cells:
+        lines.append(f".include {ROOT / 'build/netlist/trim_bit.spice'}")
+    if core_extracted(corner.netlist):
+        body = flatten_core_names(body)
     lines += [f".temp {corner.temp if temp is None else temp}",
               f".param vdd={corner.vdd if vdd is None else vdd}", body, ".end"]
     return "\n".join(lines) + "\n"
@@ -224,7 +255,7 @@ vdd   vdd 0 {{vdd}}
 {pins(ptat, ctat)}
 xtop  vdd 0 {PIN_LIST} tick spantick
 ctick tick 0 50f
-.include {ROOT / "benches/ring_start.inc"}
+{(ROOT / "benches/ring_start.inc").read_text()}
 .control
 {f"option trtol={trtol}" if trtol else ""}
 save v(tick) v(xtop.cn) i(vdd)

@@ -26,9 +26,4 @@ cpor_b  por_b  vss 20f  $ about 200 um to the bias latches and stage 1
 ctoken1 token1 vss 5f   $ about 50 um from stage 1 to the driver
 ctick   tick   vss 10f  $ about 100 um to the macro pin
 
-* Wiring inside the drawn bias core, from its extraction. The schematic of
-* bias carries none, so these stand in until the extracted core replaces it.
-cbiascn  cn  vss 23f
-cbiasvbp vbp vss 17f
-
 .ends spantick

@@ -16,6 +16,8 @@ X6 vss end vss rppd l=490u w=0.5u
 Rfloat0 end 0 1e15
 C0 out vss 1.5f
 C1 vss out 0.5f
+C2 end out 0.3f
+C3 end vss 0.2f
 .ends cell
 """
 
@@ -28,7 +30,6 @@ def test_parallel_units_merge(tmp_path):
     text = target.read_text()
     assert (total, merged, caps, dropped) == (7, 4, 1, 2)
     assert "mid vgl vdd vdd sg13_hv_pmos" in text and "m=2" in text
-    assert "C0 out vss 2e-15" in text
     assert "rppd" not in text and "Rfloat0 end 0 1e15" in text
 
 
@@ -40,3 +41,12 @@ def test_unequal_areas_keep_orientation(tmp_path):
     text = target.read_text()
     assert "out vgl vss vss sg13_lv_nmos" in text
     assert "vss out vss vss sg13_lv_nmos" in text
+
+
+def test_dummy_net_joins_vss(tmp_path):
+    source = tmp_path / "cell.spice"
+    target = tmp_path / "merged.spice"
+    source.write_text(EXTRACTED)
+    merge(source, target)
+    lines = [line for line in target.read_text().splitlines() if line.startswith("C")]
+    assert lines == ["C0 out vss 2.3e-15"]

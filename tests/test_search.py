@@ -11,8 +11,41 @@ from spantick.ngspice import SimulationError
 PERIOD = 10e-3
 
 
-def corner(tmp_path):
-    return search.Corner("tt", "tt", 1.2, 27.0, "header.spice", "cells.spice", tmp_path)
+def corner(tmp_path, cells=".subckt stage vdd vss\n.ends stage\n"):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    return search.Corner("tt", "tt", 1.2, 27.0, "header.spice", str(netlist), tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Netlist of the bias core
+# ---------------------------------------------------------------------------
+
+SCHEMATIC_CORE = ".subckt ref_core vdd vss\n.ends ref_core\n.subckt bias vdd vss\nxref vdd vss ref_core\n.ends bias\n"
+EXTRACTED_CORE = ".subckt bias vdd vss\nX0 vdd vss vss vss sg13_lv_nmos w=1u l=1u\n.ends bias\n"
+
+
+def test_core_netlist_is_told_apart(tmp_path):
+    assert search.core_extracted(corner(tmp_path, EXTRACTED_CORE).netlist)
+    assert not search.core_extracted(corner(tmp_path, SCHEMATIC_CORE).netlist)
+    assert not search.core_extracted(corner(tmp_path).netlist)
+
+
+def test_inner_nets_take_their_extracted_names():
+    text = "v(xtop.xbias.xptat.xbit7.drain) v(xbias.xref.c) v(xbias.gn) v(xtop.xring.xstage1.q)"
+    assert search.flatten_core_names(text) == (
+        "v(xtop.xbias.xptat_xbit7_drain) v(xbias.xref_c) v(xbias.gn) v(xtop.xring.xstage1.q)")
+
+
+def test_deck_renames_only_for_the_extraction(tmp_path):
+    body = "bhold7 xbias.xref.c 0 i = v(xbias.xref.c)"
+    extracted = search.deck(corner(tmp_path, EXTRACTED_CORE), "t", body)
+    assert "xbias.xref_c 0 i = v(xbias.xref_c)" in extracted
+    assert "spice/bias.sp" not in extracted and "trim_bit.spice" in extracted
+    schematic = search.deck(corner(tmp_path, SCHEMATIC_CORE), "t", body)
+    assert body in schematic and "spice/bias.sp" not in schematic
+    leaves = search.deck(corner(tmp_path), "t", body)
+    assert body in leaves and "spice/bias.sp" in leaves
 
 
 def ring_waveform(names):
