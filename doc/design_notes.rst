@@ -715,3 +715,94 @@ refused, because they left an rppd end on vss that the schematic lacks.
 and trim_array.sp, and the whole circuit carries cn's and vbp's extracted
 wiring at its top level until the extracted core replaces the schematic
 there.
+
+6.6 Drawn core in the whole circuit. signoff/spantick.toml now lists bias
+in place of ref_core, ctat_gen, trim_latch and trim_bit, with its layout
+and the merged extraction, so every bench that instantiates bias (the ring
+decks, the trim and startup searches, mismatch, ref_dc, ref_start, ref_slow
+and ref_zero) simulates the drawn core. The trim bench prints
+bias_extracted, 1 for the extraction and 0 for the schematic. Three kinds
+of probe had to change. Devices inside the core are renumbered by the
+extraction, so ref_dc reads the two line currents from replicas of the line
+diodes whose drains are held at the line voltages, in place of the drain
+currents of the cascodes that feed them. signoff renames inner nets such as
+xbias.xref.c to xbias.xref_c only below a cell that the deck itself
+instantiates, so the decks that reach the core below xtop (ring_start.inc
+and ring.sp) name those nets as extracted, and the trim search renames the
+lines that it copies from the DC benches. The benches that break the
+reference's loops at pins that the core joins or that read its devices by
+name (ref_loop, start_margin, line_slope), and the array benches (array,
+carry, code_charge), include the schematics of those leaf cells and stay on
+them. The ring bench at tt reads 10.264 ms and 3,100 points a period
+(134 s) on the extraction, against 10.271 ms and 3,094 points on the
+schematic (`signoff sim signoff/spantick.toml ring --corner
+tt` on a403226, and note 3.22).
+
+6.7 Floating dummy net. spantick/merge.py drops the two R_P dummy
+segments, whose far ends share a net that only they tie to vss. Their
+coupling capacitors stayed on that net, which then floated, and every
+operating point of the whole circuit on the extraction began with a
+singular matrix at that net and fell back to gmin and source stepping. The
+merge now joins the far net to vss, where the dummies hold it. The
+singular matrix is gone, and the operating point of the ring run at tt
+converged in dynamic gmin stepping.
+
+7. Rows still open
+==================
+
+7.1 Attempts behind each open row. The rows below are still missed or give
+no value at some corner. Each has had three recorded attempts, and each
+waits on a change of the architecture that the attempts point to: the
+range bits of the trim arrays, a start-up whose decision rests on gate
+tunnelling instead of a channel leakage, or a starved stage latch with
+designed capacitance on its regenerating nodes. Their best figures are in
+signoff/pending, and the table below names the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Rows
+     - Attempts
+     - Waits on
+   * - period, period_tempco, trim_step and trim_headroom at ss_cold and
+       ff_hot
+     - Search with 38 PTAT and 100 CTAT line units, codes beyond 255 at
+       ff_hot (4.6). Stage ramp tripping at ss_cold, codes beyond 255
+       there (4.7). 70 CTAT and 38 or 30 PTAT line units, 9.974 ms at
+       ff_hot with 13.2 % over temperature, and a stop at ss_cold (1.21).
+     - range bits
+   * - reference_startup at ss_cold, reference_zero_state,
+       reference_slow_ramp, bias_startup at ss_cold, and the shunts of
+       ref_slow and ref_zero
+     - Sense against a held-off NMOS, 17.6 ms at ss_cold (1.7). Pull-down
+       by gate current, then an inverter and thick-oxide NMOS, then the
+       thick-oxide PMOS with a four-device and a one-device leaker, 7.9 ms
+       and 2.1 ms at tt (1.14). Analysis of the leaker's spread of about
+       1,400 over the corners (1.20).
+     - start-up decided by gate tunnelling
+   * - startup
+     - Three runs of the startup bench at tt (7.2).
+     - start-up decided by gate tunnelling, gate-line slew aid
+   * - ring_corners, handoffs, handoffs_latch, steering_break,
+       zero_token_recovery, two_token_recovery and bit_drain_source at
+       ss_cold
+     - Shunts removed, stops at 0.79 ms to 5.49 ms, gmin of 1e-13 passing
+       at 7.46 ms but unjudged (3.17). Ring start from the released bias
+       hold, ring bench through at 9.057 ms, handoff still stopping at
+       0.532 ms (3.22). 1 pF on token2 and tokenb2, three hand-offs and a
+       stop at 2.07 ms (3.23).
+     - starved stage latch
+   * - ring_points
+     - cshunt of 20 fF and 50 fF with trtol of 1, 3, 5 and 7 and step
+       limits of 20 µs and 50 µs, capacitance on the regenerating nodes
+       alone, KLU, nodedamping and voltpred, best 2,780 points a period
+       with 50 fF (3.16).
+     - starved stage latch
+   * - ctat_span at ff_hot
+     - First generator, 12 % at ff_hot (1.11). Stacked devices after the
+       triode device failed on gate current, 0.92 % (1.17). The same
+       generator on a line diode of thick-oxide stacks (2.4), 0.79 % in the
+       CI run of cd99115.
+     - a generator with a smaller spread, which the range bits make
+       optional for the trim

@@ -261,10 +261,14 @@ that will cover it stands in signoff/pending.
        error would pass.
      - serious
      - A configuration of kind analog for the drawn bias core, with DRC,
-       LVS and its start-up row on the extracted netlist. The trim bench
-       still runs on the schematic core (listed in signoff/pending).
+       LVS and its start-up row on the extracted netlist. In the models
+       configuration bias takes the place of its leaf cells with its
+       layout, so the trim bench and every whole-circuit run simulate the
+       extraction, and the trim bench prints bias_extracted (design note
+       6.6).
      - signoff run of signoff/spantick_bias.toml (drc, lvs, bias_startup;
-       the layout fault unit_drain_misrouted is caught by lvs)
+       the layout fault unit_drain_misrouted is caught by lvs), trim
+       (period_tempco, bias_extracted = 1)
    * - R28
      - A ring period costs 241 s, and a larger step stops at the first
        hand-offs.

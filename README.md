@@ -115,8 +115,12 @@ LVS, and its start-up row on the extracted netlist at every corner. The
 layout is drawn by layout/bias.tcl (`make layout`), and the benches use
 Magic's extraction with the parallel units of each bit merged
 (`make extracted`, spantick/merge.py). The whole-circuit configuration
-still simulates the schematic of the bias core, which is listed in
-signoff/pending.
+simulates the same extraction wherever a bench instantiates bias, so the
+trim bench, and with it the temperature row, runs on the drawn core and
+prints bias_extracted = 1. The block benches that break the reference's
+loops at pins that the core joins, or that read its devices by name
+(ref_loop, start_margin, line_slope), and the array benches (array, carry,
+code_charge) stay on the schematics of those leaf cells.
 
 Two commands do all the set-up on a fresh machine:
 
