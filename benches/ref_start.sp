@@ -10,7 +10,10 @@ ref_start: reference settling after a 10 us supply ramp
 * Supply ramp and bias block at its default code
 * ---------------------------------------------------------------------------
 
-vdd  vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* The ramp's two ends are eased over 0.5 us, as a regulator's are. With
+* sharp corners the ff_hot run of the extracted core stopped with "timestep
+* too small" at the end of the ramp.
+vdd  vdd 0 dc {vdd} pwl(0 0 0.5u {0.0125 * vdd} 9.5u {0.9875 * vdd} 10u {vdd})
 vpor por 0 dc {vdd} pwl(0 0 20u 0 21u {vdd})
 vcn  cn  0 0.6
 xbias vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 por cn vbp bias

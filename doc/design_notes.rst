@@ -740,12 +740,56 @@ tt` on a403226, and note 3.22).
 
 6.7 Floating dummy net. spantick/merge.py drops the two R_P dummy
 segments, whose far ends share a net that only they tie to vss. Their
-coupling capacitors stayed on that net, which then floated, and every
-operating point of the whole circuit on the extraction began with a
-singular matrix at that net and fell back to gmin and source stepping. The
-merge now joins the far net to vss, where the dummies hold it. The
-singular matrix is gone, and the operating point of the ring run at tt
-converged in dynamic gmin stepping.
+coupling capacitors stayed on that net, which then had no DC path. Every
+DC step of the whole circuit's hold release began with a singular matrix
+there and fell back to ngspice's transient operating point, and the ring
+run at tt had not left that sweep after 13 minutes. Joining the net to vss
+cured the sweep (the ring read 10.264 ms at tt), but the start-up run of
+the core at ff_hot then took over 30 minutes where it had taken about two,
+and dropping the net's capacitors did the same. The merge now ties the net
+to ground through 1e15 Ohm, as the extraction ties every other floating
+net. The ring at tt reads 10.264 ms again with no singular matrix
+(`signoff sim signoff/spantick.toml ring --corner tt`, 3,104 points a
+period).
+
+6.8 Ramp corners at ff_hot. With the 1e15 Ohm tie the ff_hot start-up run
+of the core stopped with "timestep too small" at 10 µs, the corner of the
+supply ramp, and runs with chgtol of 1e-16, vntol of 1e-6, trtol=1, a
+10 µs step limit or trapezoidal integration stopped at 10 µs or at the
+por edge at 20 µs. The ramp still rises from 0 V to the full supply in
+10 µs, but its two ends are now eased over 0.5 µs, as a regulator's are,
+and the run settles in 1.36 ms at ff_hot, the figure of the floating-net
+merge (`signoff sim signoff/spantick_bias.toml ref_start --corner
+ff_hot`). Whether such a run converges rests on rounding, as at the ring's
+hand-offs (note 3.4).
+
+6.9 Mismatch on the extracted core. With CI's 30 fixed seeds the period
+sigma over mean reads 0.0848 on the extraction (CI run of 1030fe3),
+against 0.058 on the schematic (CI run of cd99115), so the row fails
+again. The extraction gives each device its own place in the draw, so the
+two runs sample different dice. A draw of 60 samples with seed 11 reads
+0.0568 on the extraction and 0.0759 on the schematic (`signoff sim
+signoff/spantick.toml mismatch --samples 60 --seed 11`, with and without
+--schematic), and 200 samples of the schematic read 0.068 before. The true
+figure therefore lies near 0.07, within the sampling spread of a 30-sample
+estimate of the 0.08 limit. I_CH spreads 6 % to 7 % a sigma and dominates,
+so the margin needs a larger PTAT pair or larger mirror units, which
+changes the drawn core.
+
+6.10 Wiring of the bit drains. The extraction puts 374 fF on the drain net
+of bit 7 of the PTAT array and 394 fF on that of the CTAT array, because
+the units of a bit are spread across the common-centroid row and one
+track joins their drains. The mismatch bench reads C_CN as 0.88 pF on the
+extraction at code 128, against 0.155 pF on the schematic. An off bit's
+drain rises to vdd, so turning bit 7 on at a code change from 127 to 128
+would release about 0.85 V times 374 fF, 0.32 pC, into the charging node,
+against 100 fC. That figure is an estimate from the extracted capacitance,
+not a simulation, because the code_charge bench runs on the schematic
+array. The ring period at the default code is not moved (10.264 ms
+against 10.271 ms), since the charging node's charge is carried from stage
+to stage. The drain tracks need to be shorter, or each bit's units
+grouped, when the core is redrawn, and code_charge on the extracted core
+is listed in signoff/pending.
 
 7. Rows still open
 ==================
@@ -782,8 +826,10 @@ signoff/pending, and the table below names the attempts.
        1,400 over the corners (1.20).
      - start-up decided by gate tunnelling
    * - startup
-     - Three runs of the startup bench at tt (7.2).
-     - start-up decided by gate tunnelling, gate-line slew aid
+     - The bench as it stood, the ring runs' settings, and the count
+       started after the ramp (7.2), 74.9 % to 40.7 % at tt with cshunt.
+     - gate-line slew aid at tt, and range bits at ss_cold and ff_hot,
+       where the bench's own trim search stops
    * - ring_corners, handoffs, handoffs_latch, steering_break,
        zero_token_recovery, two_token_recovery and bit_drain_source at
        ss_cold
@@ -806,3 +852,32 @@ signoff/pending, and the table below names the attempts.
        CI run of cd99115.
      - a generator with a smaller spread, which the range bits make
        optional for the trim
+
+7.2 Startup bench at tt. Three attempts were run on the extracted core
+(`signoff sim signoff/spantick.toml startup --corner tt`). None of the
+figures is judged, because each run carried cshunt.
+
+- The bench as it stood (50 fF on every node, 1 TΩ shunts, a 1 µs step
+  limit and uic) ran to 62.75 ms in 894 s and read 63.5 % (17.18 ms
+  against a steady 10.50 ms) on a403226. The CI stop at 47.1 ms at node gp
+  did not recur. Tick pulses once during the supply ramp (8.7 µs to
+  10.8 µs), before the por places the token at 11.7 µs, and the bench
+  counted that pulse, so its third period was the ring's second.
+- The ring runs' settings (50 fF, trtol=3, a 50 µs step limit with the
+  same repeats, no shunts and no uic) ran through in 247 s and read 74.9 %
+  with the same count (89fd343). The bias core settles within about 1 ms
+  and por_b is released at 0.42 ms, but the CTAT gate line settles only
+  after about 35 ms and the PTAT gate line falls at 5 mV/ms and is still
+  at 0.878 V at 60 ms.
+- The count now starts after the ramp, and runs without cshunt come
+  first (b6359ee). Both stopped during the ramp with "timestep too small"
+  at node ptat0, at 3.26 µs and 7.01 µs. The 50 fF run gave periods of
+  44.29 ms, 18.37 ms and 14.78 ms, 40.7 % on the third, with the PTAT line
+  still at 0.819 V at 77.4 ms.
+
+The first periods follow the slew of the PTAT gate line, about 85 pA into
+its 17 pF, so the row waits on the gate-line slew aid and the replica
+release of por_b (line_slew_aid in signoff/pending). The steady period of
+the bench comes from a confirm run with 50 fF on every node, so even a run
+without cshunt would be compared against one with it. The bench prints the
+node capacitance of the run behind its figure as startup_cshunt_ff.

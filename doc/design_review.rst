@@ -345,3 +345,45 @@ that will cover it stands in signoff/pending.
      - Weak reset of the old latch, stages 3 to 9 held clear while stage 2
        charges (design note 3.15).
      - handoff (handoffs, steering_break), recovery (two_token_recovery)
+
+3. Drawn core
+=============
+
+The extracted bias core was run in the whole circuit and compared with its
+schematic. The table below lists what that showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The drain nets of the two 128-unit bits carry 374 fF and 394 fF of
+       wiring, so a code change from 127 to 128 would release about
+       0.32 pC into the charging node.
+     - serious
+     - Shorter drain tracks or grouped units when the core is redrawn
+       (design note 6.10). Not built yet.
+     - mismatch (ccn_pf reads the charging node's capacitance); the
+       code_charge run on the extracted core is listed in signoff/pending
+       (code_charge_drawn)
+   * - D2
+     - The merge of the extraction left the dummies' far net with no DC
+       path, so every DC step of the whole circuit fell back to a
+       transient operating point.
+     - minor
+     - The net is tied to ground through 1e15 Ohm, as the extraction ties
+       every floating net (design note 6.7).
+     - ring, trim, test_merge.py
+   * - D3
+     - The period sigma over mean lies near 0.07 against 0.08, so a
+       30-sample draw can miss the row.
+     - minor
+     - A larger PTAT pair or larger mirror units in the redrawn core
+       (design note 6.9). Not built yet.
+     - mismatch (mismatch_sigma, listed in signoff/pending)
+
