@@ -8,12 +8,52 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from spantick import bench
+from spantick.ngspice import SimulationError, run
 from spantick.period import MeasurementError, crossings
 from spantick.raw import read_raw
-from spantick.search import PIN_LIST, Corner, deck, pins, trimmed_codes
-from spantick.ngspice import run
+from spantick.search import PIN_LIST, STEP_LIMIT, Corner, deck, pins, trimmed_codes
 
 RAMP = 10e-6
+
+# first try, then the ring runs' repeats after "timestep too small"
+SETTINGS = [(STEP_LIMIT, 3), (20e-6, 1), (5e-6, 1)]
+
+PROBES = ["v(tick)", "v(xtop.por_b)", "v(xtop.cn)", "v(xtop.xbias.gp)", "v(xtop.xbias.gn)",
+          "v(xtop.xbias.vglp)", "v(xtop.xbias.vglc)", "v(xtop.xbias.xref_c)"]
+
+
+def startup_body(ptat, ctat, stop, step, trtol, raw):
+    chain = "\n".join(["delete all\nstop when v(tick) < 0.3\nresume\ndelete all\nstop when v(tick) > 0.8\nresume"] * 3)
+    probes = " ".join(PROBES)
+    return f"""
+vdd   vdd 0 pwl(0 0 {RAMP} {{vdd}})
+{pins(ptat, ctat).replace("{vdd}", "pwl(0 0 10u {vdd})")}
+xtop  vdd 0 {PIN_LIST} tick spantick
+ctick tick 0 50f
+
+* Every node carries 50 fF and the truncation tolerance is cut, as in the
+* ring runs. The transient starts from the operating point at zero supply.
+.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
+
+.control
+option trtol={trtol}
+save {probes}
+stop when v(tick) > 0.8
+tran 10u {stop} 0 {step}
+{chain}
+write {raw} {probes}
+.endc
+"""
+
+
+def state_at_stop(raw):
+    """Last saved time point of a stopped run, as one line."""
+    try:
+        data = read_raw(raw, PROBES)
+    except Exception:
+        return "no waveform written"
+    values = ", ".join(f"{name} {data[name][-1]:.4g} V" for name in PROBES)
+    return f"last point at {data['time'][-1] * 1e3:.4g} ms: {values}"
 
 
 def measure():
@@ -26,28 +66,20 @@ def measure():
     # run, because the start itself and the settling of the arrays after
     # por_b has loaded the pin code come first.
     stop = 10.0 * steady
-    chain = "\n".join(["delete all\nstop when v(tick) < 0.3\nresume\ndelete all\nstop when v(tick) > 0.8\nresume"] * 3)
-    body = f"""
-vdd   vdd 0 pwl(0 0 {RAMP} {{vdd}})
-{pins(trim.ptat, trim.ctat).replace("{vdd}", "pwl(0 0 10u {vdd})")}
-xtop  vdd 0 {PIN_LIST} tick spantick
-ctick tick 0 50f
-
-* Every node carries 50 fF and steps are limited to 1 us, as in the ring runs.
-* The 1 TOhm shunts keep the arrays solvable while the supply is low.
-.option cshunt=50f gmin=1e-15 rshunt=1e12 abstol=1e-14
-
-.control
-save v(tick)
-stop when v(tick) > 0.8
-tran 10u {stop} 0 1u uic
-{chain}
-write startup_data.raw v(tick)
-.endc
-"""
     workdir = corner.workdir / "startup"
-    run(deck(corner, "start after a supply ramp", body), workdir, "startup")
-    data = read_raw(workdir / "startup_data.raw", ["v(tick)"])
+    for retries, (step, trtol) in enumerate(SETTINGS):
+        name = "startup" if retries == 0 else f"startup_retry{retries}"
+        raw = f"{name}_data.raw"
+        body = startup_body(trim.ptat, trim.ctat, stop, step, trtol, raw)
+        try:
+            run(deck(corner, "start after a supply ramp", body), workdir, name)
+            break
+        except SimulationError as error:
+            print(f"{name}: {state_at_stop(workdir / raw)}", file=sys.stderr)
+            if "timestep too small" not in str(error).lower() or retries == len(SETTINGS) - 1:
+                raise
+
+    data = read_raw(workdir / raw, ["v(tick)"])
     edges = crossings(data["time"], data["v(tick)"], corner.vdd / 2, "rising")
     if len(edges) < 4:
         raise MeasurementError(f"{len(edges)} rising tick edges after the ramp, need 4")
@@ -57,6 +89,7 @@ write startup_data.raw v(tick)
         "third_period_ms": third * 1e3,
         "steady_period_ms": steady * 1e3,
         "first_edge_ms": edges[0] * 1e3,
+        "startup_retries": retries,
     }
 
 
