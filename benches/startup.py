@@ -15,15 +15,18 @@ from spantick.search import PIN_LIST, STEP_LIMIT, Corner, deck, pins, trimmed_co
 
 RAMP = 10e-6
 
-# first try, then the ring runs' repeats after "timestep too small"
-SETTINGS = [(STEP_LIMIT, 3), (20e-6, 1), (5e-6, 1)]
+# Runs without node capacitance come first, because only they give a judged
+# figure. The ring runs' 50 fF repeats follow, and the figure names the
+# setting that it came from.
+SETTINGS = [(0, STEP_LIMIT, 3), (0, 20e-6, 1), (50e-15, STEP_LIMIT, 3), (50e-15, 20e-6, 1), (50e-15, 5e-6, 1)]
 
 PROBES = ["v(tick)", "v(xtop.por_b)", "v(xtop.cn)", "v(xtop.xbias.gp)", "v(xtop.xbias.gn)",
           "v(xtop.xbias.vglp)", "v(xtop.xbias.vglc)", "v(xtop.xbias.xref_c)"]
 
 
-def startup_body(ptat, ctat, stop, step, trtol, raw):
+def startup_body(ptat, ctat, stop, cshunt, step, trtol, raw):
     chain = "\n".join(["delete all\nstop when v(tick) < 0.3\nresume\ndelete all\nstop when v(tick) > 0.8\nresume"] * 3)
+    shunt = f"cshunt={cshunt:g} " if cshunt else ""
     probes = " ".join(PROBES)
     return f"""
 vdd   vdd 0 pwl(0 0 {RAMP} {{vdd}})
@@ -31,14 +34,14 @@ vdd   vdd 0 pwl(0 0 {RAMP} {{vdd}})
 xtop  vdd 0 {PIN_LIST} tick spantick
 ctick tick 0 50f
 
-* Every node carries 50 fF and the truncation tolerance is cut, as in the
-* ring runs. The transient starts from the operating point at zero supply.
-.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
+.option {shunt}trtol=3 gmin=1e-15 abstol=1e-14
 
+* Tick pulses once while the supply ramps, before the por places the token,
+* so the chain starts counting only after twice the ramp time.
 .control
 option trtol={trtol}
 save {probes}
-stop when v(tick) > 0.8
+stop when v(tick) > 0.8 when time > {2 * RAMP}
 tran 10u {stop} 0 {step}
 {chain}
 write {raw} {probes}
@@ -67,10 +70,10 @@ def measure():
     # por_b has loaded the pin code come first.
     stop = 10.0 * steady
     workdir = corner.workdir / "startup"
-    for retries, (step, trtol) in enumerate(SETTINGS):
+    for retries, (cshunt, step, trtol) in enumerate(SETTINGS):
         name = "startup" if retries == 0 else f"startup_retry{retries}"
         raw = f"{name}_data.raw"
-        body = startup_body(trim.ptat, trim.ctat, stop, step, trtol, raw)
+        body = startup_body(trim.ptat, trim.ctat, stop, cshunt, step, trtol, raw)
         try:
             run(deck(corner, "start after a supply ramp", body), workdir, name)
             break
@@ -81,15 +84,19 @@ def measure():
 
     data = read_raw(workdir / raw, ["v(tick)"])
     edges = crossings(data["time"], data["v(tick)"], corner.vdd / 2, "rising")
+    edges = edges[edges > RAMP]
     if len(edges) < 4:
         raise MeasurementError(f"{len(edges)} rising tick edges after the ramp, need 4")
-    third = edges[3] - edges[2]
+    first, second, third = edges[1] - edges[0], edges[2] - edges[1], edges[3] - edges[2]
     return {
         "third_period_error_pct": 100 * abs(third / steady - 1),
         "third_period_ms": third * 1e3,
+        "second_period_ms": second * 1e3,
+        "first_period_ms": first * 1e3,
         "steady_period_ms": steady * 1e3,
         "first_edge_ms": edges[0] * 1e3,
         "startup_retries": retries,
+        "startup_cshunt_ff": cshunt * 1e15,
     }
 
 
