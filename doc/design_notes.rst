@@ -743,25 +743,30 @@ segments, whose far ends share a net that only they tie to vss. Their
 coupling capacitors stayed on that net, which then had no DC path. Every
 DC step of the whole circuit's hold release began with a singular matrix
 there and fell back to ngspice's transient operating point, and the ring
-run at tt had not left that sweep after 13 minutes. Joining the net to vss
-cured the sweep (the ring read 10.264 ms at tt), but the start-up run of
-the core at ff_hot then took over 30 minutes where it had taken about two,
-and dropping the net's capacitors did the same. The merge now ties the net
-to ground through 1e15 Ohm, as the extraction ties every other floating
-net. The ring at tt reads 10.264 ms again with no singular matrix
-(`signoff sim signoff/spantick.toml ring --corner tt`, 3,104 points a
-period).
+run at tt had not left that sweep after 13 minutes. The merge now joins
+the net to vss, where the dummies hold it, and the ring reads 10.264 ms
+at tt with no singular matrix (`signoff sim signoff/spantick.toml ring
+--corner tt`, 3,100 points a period). Two other treatments were tried.
+Dropping the net's capacitors left the ff_hot start-up run of the core
+unfinished when the floating-net run started beside it had finished in
+under three minutes. A tie of
+1e15 Ohm to ground, as the extraction gives every other floating net,
+passed the ring, but the stage ramp at ff_hot then fell back to the
+transient operating point at its DC steps and ran for over 12 minutes in
+the CI run of 04890f8, against about 4 minutes with the net joined.
 
-6.8 Ramp corners at ff_hot. With the 1e15 Ohm tie the ff_hot start-up run
-of the core stopped with "timestep too small" at 10 µs, the corner of the
-supply ramp, and runs with chgtol of 1e-16, vntol of 1e-6, trtol=1, a
-10 µs step limit or trapezoidal integration stopped at 10 µs or at the
-por edge at 20 µs. The ramp still rises from 0 V to the full supply in
-10 µs, but its two ends are now eased over 0.5 µs, as a regulator's are,
-and the run settles in 1.36 ms at ff_hot, the figure of the floating-net
-merge (`signoff sim signoff/spantick_bias.toml ref_start --corner
-ff_hot`). Whether such a run converges rests on rounding, as at the ring's
-hand-offs (note 3.4).
+6.8 Ramp corners at ff_hot. With the net joined to vss, the start-up run of
+the core at ff_hot ran for more than 30 minutes (CI run of 1030fe3). With
+the 1e15 Ohm tie it stopped with "timestep too small" at 10 µs, the corner
+of the supply ramp, and runs with chgtol of 1e-16, vntol of 1e-6,
+trtol=1, a 10 µs step limit or trapezoidal integration stopped at 10 µs or
+at the por edge at 20 µs. The ramp still rises from 0 V to the full
+supply in 10 µs, but its two ends are now eased over 0.5 µs, as a
+regulator's are. On the joined net the run then settles in 1.36 ms at
+ff_hot within about two minutes (`signoff sim signoff/spantick_bias.toml
+ref_start --corner ff_hot`), the figure of the floating-net merge, and in
+2.02 ms at tt. Whether such a run converges rests on rounding, as at the
+ring's hand-offs (note 3.4).
 
 6.9 Mismatch on the extracted core. With CI's 30 fixed seeds the period
 sigma over mean reads 0.0848 on the extraction (CI run of 1030fe3),

@@ -376,8 +376,8 @@ schematic. The table below lists what that showed.
        path, so every DC step of the whole circuit fell back to a
        transient operating point.
      - minor
-     - The net is tied to ground through 1e15 Ohm, as the extraction ties
-       every floating net (design note 6.7).
+     - The net is joined to vss, where the dummies hold it (design note
+       6.7).
      - ring, trim, test_merge.py
    * - D3
      - The period sigma over mean lies near 0.07 against 0.08, so a

@@ -9,7 +9,7 @@ whole-circuit run on that netlist is several times slower than on the
 schematic. Copies with the same nets, model and sizes become one device
 with m equal to their count, capacitors between the same two nets are
 summed, and dummy resistor segments that carry no current are dropped with
-their far net tied to ground through 1e15 Ohm.
+their far net joined to vss.
 
     python -m spantick.merge EXTRACTED.spice MERGED.spice
 """
@@ -96,12 +96,16 @@ def merge(source, target):
                        for node in key[0][:2] if node != "vss" for other in users[node])}
     order = [key for key in order if key not in dummies]
 
-    # The far net of a dummy keeps its coupling capacitance but no longer
-    # any DC path, so it gets the 1e15 Ohm tie that the extraction gives
-    # every floating net. Joined to vss instead, the ff_hot start-up
-    # transient of the core took many times more time points.
-    tied = sorted({node for key in dummies for node in key[0][:2] if node != "vss"})
-    others += [f"Rdummy{index} {node} 0 1e15" for index, node in enumerate(tied)]
+    # The far net of a dummy keeps its coupling capacitance. With the dummy
+    # gone it would float and leave the DC matrix singular, so it is joined
+    # to vss, where the dummy holds it.
+    tied = {node for key in dummies for node in key[0][:2] if node != "vss"}
+    joined = {}
+    for (first, second), value in caps.items():
+        first, second = sorted("vss" if node in tied else node for node in (first, second))
+        if first != second:
+            joined[(first, second)] = joined.get((first, second), 0.0) + value
+    caps = joined
 
     with open(target, "w") as handle:
         handle.write(f"* parallel devices of {source} merged by spantick/merge.py\n")

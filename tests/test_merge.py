@@ -28,7 +28,7 @@ def test_parallel_units_merge(tmp_path):
     source.write_text(EXTRACTED)
     total, merged, caps, dropped = merge(source, target)
     text = target.read_text()
-    assert (total, merged, caps, dropped) == (7, 4, 3, 2)
+    assert (total, merged, caps, dropped) == (7, 4, 1, 2)
     assert "mid vgl vdd vdd sg13_hv_pmos" in text and "m=2" in text
     assert "rppd" not in text and "Rfloat0 end 0 1e15" in text
 
@@ -43,11 +43,10 @@ def test_unequal_areas_keep_orientation(tmp_path):
     assert "vss out vss vss sg13_lv_nmos" in text
 
 
-def test_dummy_net_keeps_a_dc_path(tmp_path):
+def test_dummy_net_joins_vss(tmp_path):
     source = tmp_path / "cell.spice"
     target = tmp_path / "merged.spice"
     source.write_text(EXTRACTED)
     merge(source, target)
-    lines = target.read_text().splitlines()
-    assert "Rdummy0 end 0 1e15" in lines
-    assert [line for line in lines if line.startswith("C")] == ["C0 end out 3e-16", "C1 end vss 2e-16", "C2 out vss 2e-15"]
+    lines = [line for line in target.read_text().splitlines() if line.startswith("C")]
+    assert lines == ["C0 out vss 2.3e-15"]
