@@ -765,8 +765,10 @@ supply in 10 µs, but its two ends are now eased over 0.5 µs, as a
 regulator's are. On the joined net the run then settles in 1.36 ms at
 ff_hot within about two minutes (`signoff sim signoff/spantick_bias.toml
 ref_start --corner ff_hot`), the figure of the floating-net merge, and in
-2.02 ms at tt. Whether such a run converges rests on rounding, as at the
-ring's hand-offs (note 3.4).
+2.02 ms at tt. In the CI run of b602468 it settles in 2.02 ms at tt,
+1.36 ms at ff_hot and 24.8 ms at ss_cold, where the run now finishes
+within its 10 minutes. Whether such a run converges rests on rounding, as
+at the ring's hand-offs (note 3.4).
 
 6.9 Mismatch on the extracted core. With CI's 30 fixed seeds the period
 sigma over mean reads 0.0848 on the extraction (CI run of 1030fe3),
