@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from spantick import bench
 from spantick.ngspice import SimulationError, run
 from spantick.period import MeasurementError, crossings
-from spantick.raw import read_raw
+from spantick.raw import RawFileError, read_raw
 from spantick.search import PIN_LIST, STEP_LIMIT, Corner, deck, pins, trimmed_codes
 
 RAMP = 10e-6
@@ -53,8 +53,8 @@ def state_at_stop(raw):
     """Last saved time point of a stopped run, as one line."""
     try:
         data = read_raw(raw, PROBES)
-    except Exception:
-        return "no waveform written"
+    except RawFileError as error:
+        return f"no waveform to read ({error})"
     values = ", ".join(f"{name} {data[name][-1]:.4g} V" for name in PROBES)
     return f"last point at {data['time'][-1] * 1e3:.4g} ms: {values}"
 

@@ -56,12 +56,13 @@ def defined_cells(text):
     return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
-def core_extracted(netlist):
+def core_extracted(netlist, cells=None):
     """True when the netlist holds the drawn bias core as extracted.
 
     The schematic of bias instantiates ref_core, and the extraction is flat.
     """
-    cells = defined_cells(Path(netlist).read_text())
+    if cells is None:
+        cells = defined_cells(Path(netlist).read_text())
     return "bias" in cells and "ref_core" not in cells
 
 
@@ -84,7 +85,7 @@ def deck(corner, title, body, temp=None, vdd=None):
             lines.append(f".include {ROOT / level}")
     if "trim_bit" not in cells:
         lines.append(f".include {ROOT / 'build/netlist/trim_bit.spice'}")
-    if core_extracted(corner.netlist):
+    if core_extracted(corner.netlist, cells):
         body = flatten_core_names(body)
     lines += [f".temp {corner.temp if temp is None else temp}",
               f".param vdd={corner.vdd if vdd is None else vdd}", body, ".end"]
@@ -255,7 +256,7 @@ vdd   vdd 0 {{vdd}}
 {pins(ptat, ctat)}
 xtop  vdd 0 {PIN_LIST} tick spantick
 ctick tick 0 50f
-{(ROOT / "benches/ring_start.inc").read_text()}
+.include {ROOT / "benches/ring_start.inc"}
 .control
 {f"option trtol={trtol}" if trtol else ""}
 save v(tick) v(xtop.cn) i(vdd)
