@@ -31,8 +31,9 @@ rc5 ctat5 high 10k
 rc6 ctat6 high 10k
 rc7 ctat7 high 10k
 xtop  vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
-+ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick spantick
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick ready spantick
 ctick tick 0 50f
+cready ready 0 50f
 
 * ---------------------------------------------------------------------------
 * Operating point with the token in stage 1

@@ -6,6 +6,7 @@ idle: supply current of each block while the ring idles
 .include spice/trim_array.sp
 .include spice/bias.sp
 .include spice/ring.sp
+.include build/logic/trim_seq.spice
 
 * ---------------------------------------------------------------------------
 * Supply and block ammeters
@@ -16,6 +17,7 @@ vamp_bias   vdd vdd_bias   0
 vamp_ring   vdd vdd_ring   0
 vamp_por    vdd vdd_por    0
 vamp_driver vdd vdd_driver 0
+vamp_logic  vdd vdd_logic  0
 
 * ---------------------------------------------------------------------------
 * Pins at code 128 / 128 through 10 kOhm
@@ -44,10 +46,12 @@ rc7 ctat7 high 10k
 * ---------------------------------------------------------------------------
 
 xbias vdd_bias 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
-+ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 vdd_bias por_b cn vbp bias
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 load por_b cn vbp bias
 xring   vdd_ring   0 cn vbp por_b token1 ring
 xpor    vdd_por    0 vbp por_b por
-xdriver vdd_driver 0 vbp token1 tick driver
+xdriver vdd_driver 0 token1 tick driver
+xlogic  vdd_logic  0 por_b tick ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 load ready trim_seq
 
 * ---------------------------------------------------------------------------
 * Wire loads
@@ -58,6 +62,8 @@ cvbp    vbp    0 40f
 cpor_b  por_b  0 20f
 ctoken1 token1 0 5f
 ctick   tick   0 10f
+cload   load   0 20f
+cready  ready  0 10f
 cpin    tick   0 50f
 
 * ---------------------------------------------------------------------------
@@ -75,7 +81,7 @@ cpin    tick   0 50f
 .ic v(por_b)=0
 
 .control
-save v(vdd) i(vamp_bias) i(vamp_ring) i(vamp_por) i(vamp_driver) v(por_b) v(xring.xstage1.sense)
+save v(vdd) i(vamp_bias) i(vamp_ring) i(vamp_por) i(vamp_driver) i(vamp_logic) v(por_b) v(xring.xstage1.sense)
 
 * Stage 1 is stopped before its trip, because a hand-off inside the window
 * would add the switching charge to the idle current.
@@ -96,12 +102,14 @@ meas tran ibias   avg i(vamp_bias)   from=$&tstart to=$&tend
 meas tran iring   avg i(vamp_ring)   from=$&tstart to=$&tend
 meas tran ipor    avg i(vamp_por)    from=$&tstart to=$&tend
 meas tran idriver avg i(vamp_driver) from=$&tstart to=$&tend
+meas tran ilogic  avg i(vamp_logic)  from=$&tstart to=$&tend
 meas tran tpor when v(por_b)=0.55 rise=1
 let idd_bias_na   = ibias * 1e9
 let idd_ring_na   = iring * 1e9
 let idd_por_na    = ipor * 1e9
 let idd_driver_na = idriver * 1e9
-let idd_total_na  = idd_bias_na + idd_ring_na + idd_por_na + idd_driver_na
+let idd_logic_na  = ilogic * 1e9
+let idd_total_na  = idd_bias_na + idd_ring_na + idd_por_na + idd_driver_na + idd_logic_na
 let window_start_ms = tstart * 1e3
 let window_end_ms   = tend * 1e3
 let por_release_ms  = tpor * 1e3
@@ -109,6 +117,7 @@ echo "idd_bias_na = $&idd_bias_na"
 echo "idd_ring_na = $&idd_ring_na"
 echo "idd_por_na = $&idd_por_na"
 echo "idd_driver_na = $&idd_driver_na"
+echo "idd_logic_na = $&idd_logic_na"
 echo "idd_total_na = $&idd_total_na"
 echo "window_start_ms = $&window_start_ms"
 echo "window_end_ms = $&window_end_ms"

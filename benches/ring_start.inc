@@ -48,9 +48,9 @@ bbias_hold9 xtop.xbias.xctat_n1 0 i = (v(xtop.xbias.xctat_n1) - 0.12) * pow(10, 
 * The bias pins act only once the sweep has set their values. The token in
 * stage 1 (or the tokens of start_one and start_five) and every empty load
 * are pinned, and the detector is held at "occupied". The por is pinned in
-* its released state, so the latches hold the pin code from the start and no
-* code change follows.
-.param start_pinned=0 start_one=1 start_five=0
+* its released state and load is pinned high, so the latches hold the pin
+* code from the start and no code change follows.
+.param start_pinned=0 start_one=1 start_five=0 start_reset=0
 .param start_gn=0 start_gnc=0 start_gp=0 start_gpc=0 start_vglp=0 start_vglc=0
 .param start_c=0 start_n2=0 start_n1=0
 vstart_pin start_pin 0 pwl(0 0 100n 20)
@@ -96,7 +96,13 @@ bstart_occupied xtop.xring.occupied 0 i = (v(xtop.xring.occupied) - v(vdd)) * po
 bstart_start    xtop.xring.start    0 i = v(xtop.xring.start) * pow(10, -v(start_pin))
 bstart_startb   xtop.xring.startb   0 i = (v(xtop.xring.startb) - v(vdd)) * pow(10, -v(start_pin))
 bstart_ramp     xtop.xpor.ramp      0 i = (v(xtop.xpor.ramp) - v(vdd)) * pow(10, -v(start_pin))
-bstart_por_b    xtop.por_b          0 i = (v(xtop.por_b) - v(vdd)) * pow(10, -v(start_pin))
+bstart_por_b    xtop.por_b          0 i = (v(xtop.por_b) - {vdd * (1 - start_reset)}) * pow(10, -v(start_pin))
+
+* load is pinned high, so the latches hold the pin code from the start
+* whatever state trim_seq's flip-flop takes in the operating point. With
+* start_reset, por_b is pinned low instead and released with the other
+* pins, so the latches start at the power-on default and trim_seq in reset.
+bstart_load     xtop.load           0 i = (1 - {start_reset}) * (v(xtop.load) - v(vdd)) * pow(10, -v(start_pin))
 
 .control
 * release of the bias hold with the ring pinned, then its last point as the

@@ -31,8 +31,9 @@ def startup_body(ptat, ctat, stop, cshunt, step, trtol, raw):
     return f"""
 vdd   vdd 0 pwl(0 0 {RAMP} {{vdd}})
 {pins(ptat, ctat).replace("{vdd}", "pwl(0 0 10u {vdd})")}
-xtop  vdd 0 {PIN_LIST} tick spantick
+xtop  vdd 0 {PIN_LIST} tick ready spantick
 ctick tick 0 50f
+cready ready 0 50f
 
 .option {shunt}trtol=3 gmin=1e-15 abstol=1e-14
 

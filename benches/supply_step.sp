@@ -32,8 +32,9 @@ rc5 ctat5 vdd 10k
 rc6 ctat6 vdd 10k
 rc7 ctat7 0   10k
 xtop  vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
-+ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick spantick
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick ready spantick
 ctick tick 0 50f
+cready ready 0 50f
 
 * The corner's supply (1.1 V) holds until the step.
 .include benches/ring_start.inc

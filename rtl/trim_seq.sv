@@ -29,9 +29,11 @@ module trim_seq (
         if (!por_b) enabled <= 1'b0;
         else        enabled <= word_valid;
 
-    // The latches follow the pins while stage 1 charges. word_valid is
-    // repeated here, so a word that falls below the floor within stage 1
-    // closes the latches before it reaches them.
+    // The latches follow the pins while stage 1 charges, so the word must
+    // stay static through stage 1. word_valid is repeated here so that a
+    // word falling below the floor within stage 1 closes the latches, but
+    // the pins reach the latches ahead of this gate, and bits that change
+    // with the floor bits can still be taken.
     assign load  = tick & enabled & word_valid;
     assign ready = enabled;
 

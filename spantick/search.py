@@ -254,8 +254,9 @@ def ring_body(ptat, ctat, stop, step=STEP_LIMIT, trtol=None):
     return f"""
 vdd   vdd 0 {{vdd}}
 {pins(ptat, ctat)}
-xtop  vdd 0 {PIN_LIST} tick spantick
+xtop  vdd 0 {PIN_LIST} tick ready spantick
 ctick tick 0 50f
+cready ready 0 50f
 .include {ROOT / "benches/ring_start.inc"}
 .control
 {f"option trtol={trtol}" if trtol else ""}

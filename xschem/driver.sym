@@ -17,11 +17,8 @@ L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 T {vss} -75 14 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=vbp dir=in}
-T {vbp} -75 34 0 0 0.2 0.2 {}
-L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=token dir=in}
-T {token} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=token dir=in}
+T {token} -75 34 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=tick dir=out}
 T {tick} 75 -6 0 1 0.2 0.2 {}

@@ -1,0 +1,158 @@
+zero_word: pins at zero for two periods after por, then the trimmed word
+* ---------------------------------------------------------------------------
+* zero_word.sp  pins at zero for two periods after por, then the trimmed word
+* ---------------------------------------------------------------------------
+
+.include spice/trim_array.sp
+.include spice/bias.sp
+.include spice/ring.sp
+.include spice/spantick.sp
+
+* ---------------------------------------------------------------------------
+* Supply, pins through 10 kOhm
+* ---------------------------------------------------------------------------
+* Every pin reads 0 until tword, inside stage 1 of the third period at tt,
+* when the word 155 / 115 (the trimmed codes at tt) arrives with 1 us edges.
+
+.param tword=21m
+vdd   vdd  0 {vdd}
+vword word 0 pwl(0 0 {tword} 0 {tword + 1u} {vdd})
+rp0 ptat0 word 10k
+rp1 ptat1 word 10k
+rp2 ptat2 0    10k
+rp3 ptat3 word 10k
+rp4 ptat4 word 10k
+rp5 ptat5 0    10k
+rp6 ptat6 0    10k
+rp7 ptat7 word 10k
+rc0 ctat0 word 10k
+rc1 ctat1 word 10k
+rc2 ctat2 0    10k
+rc3 ctat3 0    10k
+rc4 ctat4 word 10k
+rc5 ctat5 word 10k
+rc6 ctat6 word 10k
+rc7 ctat7 0    10k
+xtop  vdd 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick ready spantick
+ctick  tick  0 50f
+cready ready 0 50f
+
+* ---------------------------------------------------------------------------
+* Start state
+* ---------------------------------------------------------------------------
+* The start state of the ring bench with por_b pinned low, so the latches
+* hold the power-on default 128 / 128 and trim_seq starts in reset. The pins
+* release por_b after 100 ns, as the por does once the reference runs.
+
+.param start_reset=1
+.include benches/ring_start.inc
+
+* ---------------------------------------------------------------------------
+* Four periods: two under the zero word, the load, one under the word
+* ---------------------------------------------------------------------------
+
+.control
+save v(vdd) v(tick) v(ready) v(xtop.load) v(xtop.por_b) v(word)
+let half = v(vdd)[0] / 2
+set half = "$&half"
+
+* rising tick edges 1 to 4 are the starts of periods 2 to 5
+stop when v(tick) < 0.3
+tran 10u 60m 0 50u
+delete all
+stop when v(tick) > 0.8
+resume
+delete all
+stop when v(tick) < 0.3
+resume
+delete all
+stop when v(tick) > 0.8
+resume
+delete all
+stop when v(tick) < 0.3
+resume
+delete all
+stop when v(tick) > 0.8
+resume
+delete all
+stop when v(tick) < 0.3
+resume
+delete all
+stop when v(tick) > 0.8
+resume
+rusage all
+
+let failures = 0
+let checks = 0
+
+* every start of stage 1 and the one load
+let start1 = -1
+let start2 = -1
+let start3 = -1
+let start4 = -1
+meas tran start1 when v(tick)=$half rise=1
+meas tran start2 when v(tick)=$half rise=2
+meas tran start3 when v(tick)=$half rise=3
+meas tran start4 when v(tick)=$half rise=4
+let load_rise = -1
+meas tran load_rise when v(xtop.load)=$half rise=1
+let arrival = -1
+meas tran arrival when v(word)=$half rise=1
+if start4 < 0
+  echo "zero_word check: the ring gave fewer than four starts of stage 1"
+  let failures = failures + 1
+end
+if arrival < 0
+  echo "zero_word check: the word never arrived"
+  let failures = failures + 1
+end
+
+* no load and no ready under the zero word
+let checks = checks + 1
+meas tran load_early max v(xtop.load) from=1u to=$&start3
+if load_early > $half
+  echo "zero_word check: load rose before the third start of stage 1"
+  let failures = failures + 1
+end
+let checks = checks + 1
+meas tran ready_early max v(ready) from=1u to=$&start3
+if ready_early > $half
+  echo "zero_word check: ready rose under the zero word"
+  let failures = failures + 1
+end
+
+* the word, arrived within stage 1, is loaded at the next start of stage 1
+let checks = checks + 1
+let load_delay_us = (load_rise - start3) * 1e6
+if load_rise < start3
+  echo "zero_word check: the word was loaded before the next start of stage 1"
+  let failures = failures + 1
+end
+if load_delay_us > 10
+  echo "zero_word check: load rose more than 10 us after the start of stage 1"
+  let failures = failures + 1
+end
+let checks = checks + 1
+let ready_at = start3 + 20u
+meas tran ready_after find v(ready) at=$&ready_at
+if ready_after < $half
+  echo "zero_word check: ready was low after the load"
+  let failures = failures + 1
+end
+
+* periods under the default code and under the word
+let default_ms = (start2 - start1) * 1e3
+let zero_ms = (start3 - start2) * 1e3
+let word_ms = (start4 - start3) * 1e3
+let word_at_ms = (arrival - start2) * 1e3
+echo "default_period_ms = $&default_ms"
+echo "zero_word_period_ms = $&zero_ms"
+echo "word_period_ms = $&word_ms"
+echo "word_after_start_ms = $&word_at_ms"
+echo "load_delay_us = $&load_delay_us"
+echo "checks = $&checks"
+echo "failures = $&failures"
+.endc
+
+.end
