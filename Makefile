@@ -11,7 +11,7 @@ CORNER   ?= tt
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extracted main check test signoff pending bench crossings supply_step clean
+.PHONY: all netlists model layout extracted main check test signoff pending bench crossings supply_step clean
 
 all: netlists
 
@@ -45,6 +45,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line" && false)
+
+# ---------------------------------------------------------------------------
+# Verilog-A period model
+# ---------------------------------------------------------------------------
+
+model: build/va/spantick_va.osdi
+
+build/va/spantick_va.osdi: va/spantick_va.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/spantick_va.log 2>&1 || (cat $(@D)/spantick_va.log && false)
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -81,11 +91,11 @@ main: .venv/done netlists
 bench: .venv/done netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: .venv/done netlists
+test: .venv/done netlists model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any of them fails
-signoff: .venv/done netlists layout extracted
+signoff: .venv/done netlists model layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff pending
