@@ -11,7 +11,7 @@ CORNER   ?= tt
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists model layout extracted main check test signoff pending bench crossings supply_step clean
+.PHONY: all netlists model layout extracted main check test signoff pending bench crossings supply_step stage1_change clean
 
 all: netlists
 
@@ -115,6 +115,10 @@ crossings: .venv/done netlists
 # whole circuit through the 1 us step from 1.1 V to 1.3 V
 supply_step: .venv/done netlists
 	signoff sim $(RECORDS) supply_step --corner tt_low --out build/supply_step -j 1
+
+# trim_seq and the model with a zero word arriving inside stage 1
+stage1_change: .venv/done model
+	signoff sim $(RECORDS) logic_stage1_change --corner tt_low --out build/stage1_change -j 1
 
 pending:
 	@echo '--- signoff/pending ---'
