@@ -888,3 +888,155 @@ release of por_b (line_slew_aid in signoff/pending). The steady period of
 the bench comes from a confirm run with 50 fF on every node, so even a run
 without cshunt would be compared against one with it. The bench prints the
 node capacitance of the run behind its figure as startup_cshunt_ff.
+
+8. Logic bench
+==============
+
+8.1 Bench. The logic bench (benches/logic_bench.py) runs trim_seq in
+Icarus around one spantick_va model in ngspice, through d_cosim. The
+wrapper benches/trim_seq_cosim.sv gathers the ports into one input vector
+and one output vector, because the Icarus shim of d_cosim takes the ports
+in the order that Icarus lists them, each vector most significant bit
+first. The bridges are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Path
+     - Nets
+     - Bridge
+   * - analog to Icarus
+     - por_b, tick, ptat[7:0], ctat[7:0]
+     - adc_bridge with one threshold at vdd/2, so a slow edge never reaches
+       Icarus as x
+   * - Icarus to analog
+     - load, ready
+     - dac_bridge with 0.5 ns edges, x driven at vdd/2
+   * - host to model
+     - ptat[7:0], ctat[7:0], por_b
+     - PWL sources with 100 ns edges (por_b 1 µs) behind 10 kΩ, 20 fF on
+       each pin
+
+The adc_bridge, d_cosim and dac_bridge keep their default delays of 1 ns,
+so load follows tick by about 3 ns. A first run of the model alone gives
+its own periods: at the default code 128/128 with load low, and at each
+valid word of the bench with load held high. The bench then changes the
+pins in the middle of each period, at times predicted from those periods,
+and limits the step to 2 µs.
+
+8.2 Cases. The word on the pins at each stage-1 start and what the bench
+expects there are given below. The first word is already on the pins when
+por_b rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Stage-1 start
+     - Word
+     - Expected
+   * - none (period 1)
+     - 200/180
+     - no load and ready low until the first start, and a first period
+       equal to the model's own from por_b at 128/128
+   * - 1
+     - 200/180
+     - load and ready rise, the period becomes shorter
+   * - 2
+     - 63/200
+     - no load, ready falls, 200/180 stays in use
+   * - 3
+     - 0/0
+     - no load, ready stays low, 200/180 stays in use
+   * - 4
+     - 200/63
+     - no load, ready stays low, 200/180 stays in use
+   * - 5
+     - 96/112
+     - load and ready rise, the period becomes longer
+   * - 6
+     - 200/180
+     - load, ready stays high, 200/180 replaces 96/112
+
+Both codes of 200/180 lie above the default and both of 96/112 below it,
+so the direction of each period change holds whatever the two unit
+currents are. The zero word follows a word below the floor, when ready is
+already low, so a sequencer whose latches stay open outside stage 1 does
+not latch a zero code that would stop the ring, and the bench still gives
+a count.
+
+8.3 Checks. Each check below adds one to the figure failures when it
+fails, and the bench also prints the number of checks and of load pulses.
+A missing stage-1 start or end, por_b edge, reference period or raw file,
+and any failed run, stop the bench with exit code 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Check
+     - Rule
+   * - load at a stage-1 start
+     - every rising edge of load lies within 10 µs after a rising edge of
+       tick
+   * - first period
+     - neither load nor ready rises between por_b and the first stage-1
+       start, and that period lies within 1 % of the model's own
+   * - each stage-1 start
+     - load rises once for a word at the floor of 64 or above and never for
+       a word below it, and falls within 10 µs after the end of stage 1
+   * - ready
+     - changes only within 10 µs of a stage-1 start, as the word requires,
+       and lies within 10 % of a rail in the middle of every period
+   * - period
+     - every period lies within 1 % of the model's own at the code in use,
+       and moves the expected way at every change of code
+   * - pin changes
+     - every change of the pins lies outside stage 1
+
+8.4 Figures. The bench was run with `signoff sim signoff/spantick.toml
+logic_bench --out build/lbench_sim` on e57b7b4, and with the logic fault
+applied to a copy of the same commit (tests/faults/load_at_stage1_end.patch,
+which gates load with the inverse of tick). The results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - trim_seq
+     - with the fault
+   * - failures
+     - 0
+     - 18
+   * - checks
+     - 55
+     - 52
+   * - loads
+     - 7
+     - 7
+   * - largest period error
+     - 0.014 %
+     - 38.1 %
+   * - largest delay from tick to load
+     - 2.67 ns
+     - none at a stage-1 start
+
+The model's own periods were 10.148 ms at 128/128 (10.210 ms from por_b to
+the first stage-1 start, because por_b discharges the charging node too),
+6.928 ms at 200/180 and 12.254 ms at 96/112. The fault's load pulses all
+start at the end of stage 1, and its periods at 200/180 read 7.85 ms to
+7.95 ms, because the latches follow the pins through stages 2 to 9.
+
+8.5 Word below the floor inside stage 1. The comment in trim_seq says that
+a word which falls below the floor while stage 1 charges closes the latches
+before it reaches them. The record bench logic_stage1_change puts the zero
+word on the pins 299 µs after the start of stage 1 that loads 96/112
+(`make stage1_change` on e57b7b4, tt_low). load closes 50 ns later, at the
+pins' own threshold crossing, but the next period reads 31.3 ms against
+12.25 ms, so the latches had taken part of the zero word. The pins reach
+the latches directly while the closing edge goes through word_valid and
+the load gate, so the protection is a race. The bench of 8.2 keeps the pins
+steady through stage 1, as the port table of the macro requires, and the
+case is listed in signoff/pending.
