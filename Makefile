@@ -108,12 +108,12 @@ RECORDS   := signoff/records.toml
 CROSSINGS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
 
 # shortest bench of each block at the crossings of the ranges
-crossings: .venv/done netlists
+crossings: .venv/done netlists model
 	signoff sim $(RECORDS) ref_dc ref_start stage_ramp hold_leak idle \
 	  --corner $(CROSSINGS) --out build/crossings -j 2
 
 # whole circuit through the 1 us step from 1.1 V to 1.3 V
-supply_step: .venv/done netlists
+supply_step: .venv/done netlists model
 	signoff sim $(RECORDS) supply_step --corner tt_low --out build/supply_step -j 1
 
 # trim_seq and the model with a zero word arriving inside stage 1
