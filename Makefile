@@ -11,7 +11,7 @@ CORNER   ?= tt
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extracted main check test signoff pending bench crossings supply_step clean
+.PHONY: all netlists layout extracted logic logic_cells main check test signoff pending bench crossings supply_step clean
 
 all: netlists
 
@@ -72,6 +72,17 @@ doc/bias_layout.png: build/layout/bias.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py $< $@
 
 # ---------------------------------------------------------------------------
+# Logic
+# ---------------------------------------------------------------------------
+
+LOGIC_RESULTS := build/logic/results/ihp-sg13g2/trim_seq/base
+
+# The flow script runs the OpenROAD flow only when its inputs changed.
+logic: .venv/done
+	$(PYTHON) benches/logic_flow.py --flow-only
+	$(PYTHON) -m spantick.logic_netlist $(LOGIC_RESULTS)/6_final.v build/logic/trim_seq.spice
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
@@ -101,6 +112,10 @@ CROSSINGS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
 crossings: .venv/done netlists
 	signoff sim $(RECORDS) ref_dc ref_start stage_ramp hold_leak idle \
 	  --corner $(CROSSINGS) --out build/crossings -j 2
+
+# trim_seq in the kit's cells at tt, by itself
+logic_cells: logic
+	signoff sim $(RECORDS) logic_cells --corner tt --out build/logic_cells
 
 # whole circuit through the 1 us step from 1.1 V to 1.3 V
 supply_step: .venv/done netlists
