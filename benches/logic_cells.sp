@@ -81,6 +81,12 @@ meas tran ready_drop  find v(ready) at=70u
 meas tran load_last   max v(load)  from=79.9u to=85u
 meas tran ready_last  find v(ready) at=84u
 
+* load follows the first loading edge of tick through two gates
+let half = 0.5 * v(vdd)[0]
+meas tran load_delay trig v(tick) val=$&half rise=1 targ v(load) val=$&half rise=1
+let load_delay_ns = 1e9 * load_delay
+echo "load_delay_ns = $&load_delay_ns"
+
 let failures = (load_first gt low) + (ready_first gt low)
 let failures = failures + (load_valid lt high) + (ready_valid lt high)
 let failures = failures + (load_zero gt low) + (ready_zero gt low)
