@@ -888,3 +888,163 @@ release of por_b (line_slew_aid in signoff/pending). The steady period of
 the bench comes from a confirm run with 50 fF on every node, so even a run
 without cshunt would be compared against one with it. The bench prints the
 node capacitance of the run behind its figure as startup_cshunt_ff.
+
+8. trim_seq
+===========
+
+8.1 Flow settings. trim_seq is synthesised, placed and routed by the
+kit's stock OpenROAD flow with the design files in flow/ (config.mk,
+constraint.sdc and three hook scripts). benches/logic_flow.py runs it with
+its results under build/logic/ on two cores, reruns it only when the RTL
+or flow/ changed, and times the final netlist itself. The settings that
+differ from the platform's defaults are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Setting
+     - Value
+     - Reason
+   * - Fill
+     - FILL_CELLS = sg13g2_fill_1, _2, _4 and _8
+     - the platform adds sg13g2_decap_4 and _8, which leak about 0.4 nA
+       and 0.8 nA each and which the final netlist drops
+   * - Ports
+     - DONT_BUFFER_PORTS = 1
+     - each port buffer (sg13g2_buf_1) would add 0.09 nA
+   * - Drive strengths
+     - x1 cells only (DONT_USE_CELLS sg13g2_*_2, _4, _8, _16)
+     - synthesis picked x2 gates for 0.28 nA more, at loads of a few fF
+   * - Clock tree
+     - the five sg13g2_buf_2 of the tree builder are removed in
+       POST_CTS_TCL, with SKIP_CTS_REPAIR_TIMING = 1 and the repair there
+     - tick drives one flip-flop and one gate, and the tree leaked 0.76 nA
+   * - Corners
+     - CORNERS = slow fast (1.08 V, 125 °C and 1.32 V, -40 °C)
+     - the flow repairs both corners
+   * - Margins
+     - HOLD_SLACK_MARGIN = 0.02 ns, SETUP_SLACK_MARGIN = 0.1 ns
+     - a hold margin of 0.1 ns inserted seven sg13g2_dlygate4sd3_1
+       (2.3 nA) on paths that had at least 0.04 ns
+   * - Derate
+     - 5 % early and late on cells and nets, in the SDC
+     - the specification's derate, seen by the flow's repair too
+   * - Tracks and routing
+     - 0.48 µm by 0.42 µm on Metal1 to Metal5, layer adjustment 0.3
+     - the platform's tracks miss the cells' grid
+   * - Floorplan
+     - die 96.96 µm by 98.28 µm, core 60.48 µm square
+     - the stock grid needs about 54 µm of core for its TopMetal straps
+
+8.2 Clock constraint. tick is a clock of 1 µs with a high phase of 110 ns,
+the ring's duty of 1.1 ms in 10 ms on a period short enough for its slack
+to mean margin. The word, por_b, load and ready get 200 ns (a fifth of the
+period) of input or output delay against the rising edge, and 0 ns at
+hold. Inputs are driven by sg13g2_buf_1 and tick by sg13g2_buf_4, and load
+carries 20 fF for the 18 latch enables. Since a3ac450 trim_seq has one
+flip-flop, on the rising edge of tick. The path from tick through the load
+gate is the clock itself and is not timed as data. In the transistor check
+below, load follows the loading edge of tick by 1.19 ns at tt.
+
+8.3 Results. The figures below come from `signoff sim
+signoff/spantick.toml logic_flow --out build/logic_sim` on 434b2cb, from
+an empty build/logic, which took 65 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source
+   * - violations
+     - 0
+     - router (5_route_drc.rpt and its log), antenna check, kit's KLayout
+       deck without the density rules
+   * - density_violations
+     - 15
+     - kit's KLayout deck, global density rules (8.4), not judged
+   * - setup_slack_ns
+     - 599.2
+     - OpenSTA at slow, to load
+   * - hold_slack_ns
+     - 0.036
+     - OpenSTA at fast, removal of por_b at the flip-flop
+   * - leakage_na
+     - 0.780
+     - typical 1.2 V Liberty over 275 placed instances
+   * - instances
+     - 275
+     - one sg13g2_dfrbpq_1, three sg13g2_nor2_1, one sg13g2_nand2_1, one
+       sg13g2_nor3_1 and 269 fill cells
+
+The flip-flop alone accounts for 0.43 nA of the leakage, and the fill
+cells for none.
+
+8.4 Density rules. The kit's deck (`make drc` of the flow) reports one
+item for each global density rule: Activ (AFil.g/g1, AFil.g2/g3), GatPoly
+(GFil.g), Metal1 to Metal5 (Mn.j/k and MnFil.h/k) and TopMetal1 and 2
+(TMn.c/d). These rules hold over the chip, and the filler of the whole
+macro must meet them. The flow's own metal fill (USE_FILL) was tried and
+cleared only the two TopMetal items, so it is not used. The bench counts
+these items as density_violations apart from violations.
+
+8.5 Transistor check. `make logic` writes build/logic/trim_seq.spice from
+the flow's final netlist (spantick/logic_netlist.py), with the kit's cell
+SPICE included whole. `make logic_cells` runs benches/logic_cells.sp on
+that subcircuit alone, from signoff/records.toml, with tick through 1 kΩ
+at 10 ns edges and the word through 10 kΩ. por_b is released within stage
+1 with the trimmed word (155 and 115), and load stays low for that first
+period. The first rising edge raises ready and load for stage 1, a zero
+word at the next edge drops ready and keeps load low, and a word that
+falls to zero within stage 1 closes load at once while ready stays high
+until the next edge. The supply current in each static state is listed in
+the table below (f042d78, `signoff sim signoff/records.toml logic_cells
+--corner tt,ss_cold_typ,ff_wcs`). For the devices of trim_seq, ss_cold_typ
+and ff_wcs are the ss_cold and ff_hot corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - State
+     - tt (nA)
+     - ss_cold_typ (nA)
+     - ff_wcs (nA)
+   * - por_b low, tick high
+     - 0.62
+     - 0.043
+     - 21.5
+   * - tick low, ready low
+     - 0.74
+     - 0.050
+     - 27.5
+   * - stage 1, load high
+     - 0.85
+     - 0.072
+     - 31.4
+   * - tick low, ready high
+     - 0.72
+     - 0.058
+     - 26.3
+   * - tick low, zero word
+     - 0.66
+     - 0.065
+     - 18.3
+
+At ff, 1.3 V and 70 °C, trim_seq alone draws more than the 16 nA target
+of the whole macro at ff_hot.
+
+8.6 Reset test. tests/logic/trim_seq_reset_tb.sv drives x and z on tick
+and the word during reset, x and z on the word's low six bits at any
+time and on its top bits while stage 1 is idle, and counts every x or z
+on load and ready from the first assertion of por_b on, every 5 ns and
+1 ps after each change. Its sequences are a release within stage 1, zero
+and below-floor words, a reset within stage 1 while load is high, and a
+release with tick low. The logic_reset bench read 0 unknown outputs in
+4,379 samples on 434b2cb. The same testbench on the flow's final netlist
+with the kit's Verilog cell models, run by hand in Icarus, also read 0.
+A first cut that drove x on tick in the same time step as the reset
+counted two zero-width x on load, before the flip-flop had cleared. The
+testbench now asserts por_b 1 ns before its x and z.
