@@ -14,8 +14,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TRIM_SEQ_SDC)
 export ABC_AREA           = 1
 
-# Every load is a few fF at microsecond timing, and each larger drive leaks
-# about twice as much as the one below, so only the x1 cells are used.
+# Every load is 20 fF at most at microsecond timing, and each larger drive
+# leaks about twice as much as the one below, so only the x1 cells are used.
+# The patterns also match fill_2, fill_4 and fill_8, which the fill step
+# places all the same.
 export DONT_USE_CELLS = sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16
 
 # ---------------------------------------------------------------------------
