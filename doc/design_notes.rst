@@ -948,7 +948,7 @@ gate is the clock itself and is not timed as data. In the transistor check
 below, load follows the loading edge of tick by 1.19 ns at tt.
 
 8.3 Results. The figures below come from `signoff sim
-signoff/spantick.toml logic_flow --out build/logic_sim` on 434b2cb, from
+signoff/spantick.toml logic_flow --out build/logic_sim` on 31786fb, from
 an empty build/logic, which took 65 s.
 
 .. list-table::
@@ -1043,7 +1043,7 @@ on load and ready from the first assertion of por_b on, every 5 ns and
 1 ps after each change. Its sequences are a release within stage 1, zero
 and below-floor words, a reset within stage 1 while load is high, and a
 release with tick low. The logic_reset bench read 0 unknown outputs in
-4,379 samples on 434b2cb. The same testbench on the flow's final netlist
+4,379 samples on 31786fb. The same testbench on the flow's final netlist
 with the kit's Verilog cell models, run by hand in Icarus, also read 0.
 A first cut that drove x on tick in the same time step as the reset
 counted two zero-width x on load, before the flip-flop had cleared. The
