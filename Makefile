@@ -96,17 +96,17 @@ logic: .venv/done
 # Runs
 # ---------------------------------------------------------------------------
 
-main: .venv/done netlists
+main: .venv/done netlists logic
 	signoff sim $(CONFIG) ring --corner tt
 
-bench: .venv/done netlists
+bench: .venv/done netlists model logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: .venv/done netlists model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any of them fails
-signoff: .venv/done netlists model layout extracted
+signoff: .venv/done netlists model layout extracted logic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff pending
@@ -119,7 +119,7 @@ RECORDS   := signoff/records.toml
 CROSSINGS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs
 
 # shortest bench of each block at the crossings of the ranges
-crossings: .venv/done netlists model
+crossings: .venv/done netlists model logic
 	signoff sim $(RECORDS) ref_dc ref_start stage_ramp hold_leak idle \
 	  --corner $(CROSSINGS) --out build/crossings -j 2
 
@@ -128,7 +128,7 @@ logic_cells: logic
 	signoff sim $(RECORDS) logic_cells --corner tt --out build/logic_cells
 
 # whole circuit through the 1 us step from 1.1 V to 1.3 V
-supply_step: .venv/done netlists model
+supply_step: .venv/done netlists model logic
 	signoff sim $(RECORDS) supply_step --corner tt_low --out build/supply_step -j 1
 
 # trim_seq and the model with a zero word arriving inside stage 1

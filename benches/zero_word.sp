@@ -45,8 +45,8 @@ cready ready 0 50f
 * hold the power-on default 128 / 128 and trim_seq starts in reset. The pins
 * release por_b after 100 ns, as the por does once the reference runs.
 
-.param start_reset=1
 .include benches/ring_start.inc
+.param start_reset=1
 
 * ---------------------------------------------------------------------------
 * Four periods: two under the zero word, the load, one under the word

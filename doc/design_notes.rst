@@ -1200,3 +1200,17 @@ with the kit's Verilog cell models, run by hand in Icarus, also read 0.
 A first cut that drove x on tick in the same time step as the reset
 counted two zero-width x on load, before the flip-flop had cleared. The
 testbench now asserts por_b 1 ns before its x and z.
+
+9.7 Tick edges into the cells. With trim_seq's placed netlist in the whole
+circuit, the ring bench at tt drew 12.8 nA against 6.71 nA before. The
+starved last stage of the tick driver gave edges of 0.13 V/µs (7.6 µs from
+10 % to 90 %), and trim_seq's cells drew 5.9 nA, of which 52 pC a period
+flowed during the tick edges and 0.8 nA was static leakage (a run of
+ring.sp with trim_seq and the driver on their own supplies, tt, on
+70c40a5's netlists). The stage latch that drives token1 is unstarved, and
+its edges take 30 ns, so the driver is now two unstarved inverters with
+thick-oxide pull-downs and no starving source. tick then switches in 10 ns,
+trim_seq draws 0.90 nA and the driver 0.09 nA, and the ring bench reads
+10.27 ms and 7.71 nA at tt (`signoff sim signoff/spantick.toml ring
+--corner tt` on 70c40a5). A starved stage latch would bring the slow edge
+back, so the driver must then regenerate.

@@ -41,9 +41,10 @@ are unmet. A row that no bench covers yet says so.
      - serious
      - trim_seq keeps the present code below a floor code, and the
        no-token detector restores a lost token.
-     - recovery covers the detector. The trim_seq half and the
-       whole-circuit run with zero pins are not built (signoff/pending,
-       trim_seq).
+     - recovery covers the detector, logic_bench the floor word
+       (logic_bench.failures), and zero_word the whole circuit with the
+       pins at zero for two periods, then the trimmed word
+       (zero_word.failures).
    * - R3
      - Off trim units leak through a series switch, 0.1 nA to 0.4 nA at
        ff_hot, which breaks the temperature row.
@@ -85,15 +86,17 @@ are unmet. A row that no bench covers yet says so.
        8.2 nA to 9.1 nA.
      - serious
      - Minimum-area gates at full supply, long stacked latch devices,
-       trim_seq counted from its netlist.
-     - idle (supply current of each block), trim (idd_na)
+       trim_seq counted from its netlist, with one flip-flop.
+     - idle (supply current of each block), trim (idd_na, with trim_seq's
+       placed netlist in the whole circuit), logic_flow (leakage_na over
+       every placed instance, at most 1.3 nA)
    * - R9
      - The stock flow fills with decap cells that leak about 9 nA and
        that no simulation sees.
      - serious
      - Fill limited to sg13g2_fill cells, no port buffers.
-     - Not covered yet. trim_seq and its flow are not built
-       (signoff/pending).
+     - logic_flow (leakage_na summed over every placed instance, fill
+       included, design note 9.3)
    * - R10
      - 510 unit instances make a ring period cost 46 s to 92 s of CPU,
        and CI cannot finish in 30 minutes.
@@ -386,4 +389,57 @@ schematic. The table below lists what that showed.
      - A larger PTAT pair or larger mirror units in the redrawn core
        (design note 6.9). Not built yet.
      - mismatch (mismatch_sigma, listed in signoff/pending)
+
+4. Model and logic
+==================
+
+The Verilog-A model, trim_seq and its placed netlist were run in the whole
+circuit and around the model. The table below lists what that showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The starved tick driver gave edges of 0.13 V/µs, and the slow
+       edges into trim_seq's cells passed 52 pC a period, 5.1 nA of the
+       12.8 nA that the ring then drew at tt.
+     - serious
+     - tick is driven by two unstarved inverters from the unstarved
+       stage latch, whose edges are fast (design note 9.7).
+     - ring and trim (idd_na with trim_seq in the whole circuit), idle
+       (idd_logic_na)
+   * - L2
+     - The latches follow the pins while stage 1 charges, so a word that
+       falls to zero inside stage 1 reaches them before load closes (next
+       period 31.3 ms against 12.25 ms).
+     - serious
+     - None yet. The word must be static through stage 1, and a load
+       pulse at the start of stage 1 needs a short strobe from the ring
+       (design note 8.5).
+     - logic_stage1_change (record outside CI); listed in
+       signoff/pending (trim_seq_stage1_change)
+   * - L3
+     - trim_seq holds the power-on default for one full period only
+       because tick is high when por_b is released. A second flip-flop
+       would not rely on it, but two flip-flops and their gates leak
+       about 1.6 nA against 1.3 nA.
+     - minor
+     - One flip-flop. por_b holds the token in stage 1, so tick is high
+       at its release.
+     - logic_bench (first period against the model's), zero_word (no
+       load before the third start of stage 1)
+   * - L4
+     - At ff, 1.3 V, 70 °C trim_seq's cells draw 18 nA to 31 nA, more
+       than the 16 nA target of the whole macro there.
+     - minor
+     - None yet. The bound is set at the typical corner, where the cells
+       draw 0.6 nA to 0.9 nA.
+     - logic_cells (record outside CI); listed in signoff/pending
+       (trim_seq_ff_hot)
 
