@@ -13,23 +13,30 @@ after trim.
 
 ## 1. Block diagram
 
-The macro contains the blocks below. trim_seq and the Verilog-A model are
-not built yet, so the latches' load is held asserted and the select pins
-act directly.
+The macro contains the blocks below. Its datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
     ptat[7:0] ctat[7:0]
          |        |
     +----v--------v-----+  I_CH   +---------------------------+  tick  +--------+
-    | bias              |-------->| ring: stage1 ... stage9   |------->| driver |--> tick
-    |  ref_core (PTAT)  |  vbp    |  token control, no-token  |        +--------+
-    |  ctat_gen (CTAT)  |-------->|  detector                 |
-    |  trim_array x2    |         +---------------------------+
-    +-------------------+               ^ por_b
-           ^ load (held at vdd)     +---+---+
-           +------------------------| por   |
-                                    +-------+
+    | bias              |-------->| ring: stage1 ... stage9   |------->| driver |--+--> tick
+    |  ref_core (PTAT)  |  vbp    |  token control, no-token  |        +--------+  |
+    |  ctat_gen (CTAT)  |-------->|  detector                 |                    |
+    |  trim_array x2    |         +---------------------------+                    |
+    +-------------------+               ^ por_b                                   |
+           ^ load                   +---+---+        +----------+                  |
+           +------------------------| por   |------->| trim_seq |<-----------------+
+           |                        +-------+        +----------+
+           +------------------------------------------| load     |--> ready
 ```
+
+trim_seq (rtl/trim_seq.sv) loads a word into the trim latches at each
+start of stage 1, never a word with either code below 64, and keeps the
+power-on default 128/128 for the first period. Its netlist, placed by the
+kit's stock OpenROAD flow (`make logic`), is part of every whole-circuit
+run. spantick_va (va/spantick_va.va) is the period model, compiled by
+OpenVAF (`make model`).
 
 ## 2. Ports
 
@@ -39,9 +46,10 @@ The top level, spice/spantick.sp, has the following ports.
 |-----------|-----------|--------------------------------------------------|
 | vdd       | supply    | 1.1 V to 1.3 V                                   |
 | vss       | ground    |                                                  |
-| ptat[7:0] | input     | PTAT array select, static, binary                |
-| ctat[7:0] | input     | CTAT array select, static, binary                |
+| ptat[7:0] | input     | PTAT array select, binary, static through stage 1 |
+| ctat[7:0] | input     | CTAT array select, binary, static through stage 1 |
 | tick      | output    | high while stage 1 charges                       |
+| ready     | output    | high once a word loaded by trim_seq is in use    |
 
 ## 3. Results
 
@@ -106,8 +114,10 @@ caught, and the reference settled 2.02 ms after a 10 us ramp at tt,
 
 ## 4. Use
 
-The project needs the kit's tools on PATH (ngspice 45, xschem), the
-IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, and `signoff`, the
+The project needs the kit's tools on PATH (ngspice 45 with d_cosim,
+xschem, Magic, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD and
+OpenSTA), the kit's stock OpenROAD flow under `$FLOW_HOME`, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3.11 with venv, and `signoff`, the
 sign-off command of this design flow, which judges every figure against
 the specification. Only a run whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is listed in
@@ -135,6 +145,7 @@ Two commands do all the set-up on a fresh machine:
 | `make main`  | builds the netlists and runs the whole circuit at tt (ring bench), printing the period and the supply current |
 | `make check` | builds the Python environment and the netlists, runs the pytest cases and `signoff run` on both configurations, and prints signoff/pending |
 | `make crossings`, `make supply_step` | records outside CI: block benches at the crossings of the ranges, and the whole circuit through a 1 µs supply step (signoff/records.toml) |
+| `make logic`, `make model` | the placed trim_seq and its SPICE netlist, and the compiled model |
 
 `.ci/run` installs the system packages and calls `make check`. One bench at
 one corner runs with `make bench BENCH=ref_dc CORNER=ff_hot`.
@@ -147,12 +158,15 @@ The sources are laid out as follows.
 |------------|-----------------------------------------------------------------|
 | xschem/    | leaf cells (ref_core, ctat_gen, trim_latch, trim_bit, stage, por, driver) |
 | spice/     | hand-written levels above them (trim_array, bias, ring, spantick) |
+| rtl/       | trim_seq in SystemVerilog                                       |
+| va/        | spantick_va, the Verilog-A period model                         |
+| flow/      | design files of trim_seq for the stock OpenROAD flow            |
 | layout/    | Magic script of the bias core, its EXTBlock fix and its plot      |
 | benches/   | ngspice decks and the Python command benches (trim, startup)    |
 | spantick/  | measurement code: raw-file reader, period and jitter extractors, trim search, merge of extracted devices |
 | tests/     | pytest cases, their generated inputs, and deliberate test bugs  |
 | signoff/   | sign-off configurations, the locked limits and the pending list |
-| doc/       | design review table and design notes                            |
+| doc/       | datasheet, design review table, design notes and plot generators |
 
 The figure below shows tick and the charging node over one period at tt, from the last ring run of the trim search in the CI run of commit 9c9f4bf, on the schematic of the bias core before the extraction replaced it (generated by doc/plot_ring.py).
 
