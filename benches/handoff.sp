@@ -7,6 +7,7 @@ handoff: token hand-offs over three periods at full code
 .include spice/bias.sp
 .include spice/ring.sp
 .include spice/spantick.sp
+.include build/logic/trim_seq.spice
 
 * ---------------------------------------------------------------------------
 * Supply, pins at code 255 / 255 through 10 kOhm, load

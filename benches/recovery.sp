@@ -7,6 +7,7 @@ recovery: ring back to one token from zero and from two tokens
 .include spice/bias.sp
 .include spice/ring.sp
 .include spice/spantick.sp
+.include build/logic/trim_seq.spice
 
 * ---------------------------------------------------------------------------
 * Supply, pins at code 128 / 128 through 10 kOhm, load

@@ -7,6 +7,7 @@ supply_step: whole circuit through a 1 us supply step from 1.1 V to 1.3 V
 .include spice/bias.sp
 .include spice/ring.sp
 .include spice/spantick.sp
+.include build/logic/trim_seq.spice
 
 * ---------------------------------------------------------------------------
 * Supply step, pins at the typical trim code 142 / 124

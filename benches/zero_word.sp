@@ -7,6 +7,7 @@ zero_word: pins at zero for two periods after por, then the trimmed word
 .include spice/bias.sp
 .include spice/ring.sp
 .include spice/spantick.sp
+.include build/logic/trim_seq.spice
 
 * ---------------------------------------------------------------------------
 * Supply, pins through 10 kOhm
@@ -49,7 +50,7 @@ cready ready 0 50f
 .param start_reset=1
 
 * ---------------------------------------------------------------------------
-* Four periods: two under the zero word, the load, one under the word
+* Five periods: two under the zero word, the load, two under the word
 * ---------------------------------------------------------------------------
 
 .control
@@ -57,9 +58,16 @@ save v(vdd) v(tick) v(ready) v(xtop.load) v(xtop.por_b) v(word)
 let half = v(vdd)[0] / 2
 set half = "$&half"
 
-* rising tick edges 1 to 4 are the starts of periods 2 to 5
-stop when v(tick) < 0.3
+* Rising tick edges 1 to 5 are the starts of periods 2 to 6. The release of the start pins lets tick
+* dip and rise again within the first 10 us, so edges count from 100 us.
+stop when v(tick) < 0.3 when time > 100u
 tran 10u 60m 0 50u
+delete all
+stop when v(tick) > 0.8
+resume
+delete all
+stop when v(tick) < 0.3
+resume
 delete all
 stop when v(tick) > 0.8
 resume
@@ -91,16 +99,18 @@ let start1 = -1
 let start2 = -1
 let start3 = -1
 let start4 = -1
-meas tran start1 when v(tick)=$half rise=1
-meas tran start2 when v(tick)=$half rise=2
-meas tran start3 when v(tick)=$half rise=3
-meas tran start4 when v(tick)=$half rise=4
+let start5 = -1
+meas tran start1 when v(tick)=$half rise=1 from=100u
+meas tran start2 when v(tick)=$half rise=2 from=100u
+meas tran start3 when v(tick)=$half rise=3 from=100u
+meas tran start4 when v(tick)=$half rise=4 from=100u
+meas tran start5 when v(tick)=$half rise=5 from=100u
 let load_rise = -1
-meas tran load_rise when v(xtop.load)=$half rise=1
+meas tran load_rise when v(xtop.load)=$half rise=1 from=100u
 let arrival = -1
 meas tran arrival when v(word)=$half rise=1
-if start4 < 0
-  echo "zero_word check: the ring gave fewer than four starts of stage 1"
+if start5 < 0
+  echo "zero_word check: the ring gave fewer than five starts of stage 1"
   let failures = failures + 1
 end
 if arrival < 0
@@ -109,14 +119,15 @@ if arrival < 0
 end
 
 * no load and no ready under the zero word
+let early_end = start3 - 1u
 let checks = checks + 1
-meas tran load_early max v(xtop.load) from=1u to=$&start3
+meas tran load_early max v(xtop.load) from=100u to=$&early_end
 if load_early > $half
   echo "zero_word check: load rose before the third start of stage 1"
   let failures = failures + 1
 end
 let checks = checks + 1
-meas tran ready_early max v(ready) from=1u to=$&start3
+meas tran ready_early max v(ready) from=100u to=$&early_end
 if ready_early > $half
   echo "zero_word check: ready rose under the zero word"
   let failures = failures + 1
@@ -145,10 +156,12 @@ end
 let default_ms = (start2 - start1) * 1e3
 let zero_ms = (start3 - start2) * 1e3
 let word_ms = (start4 - start3) * 1e3
+let steady_ms = (start5 - start4) * 1e3
 let word_at_ms = (arrival - start2) * 1e3
 echo "default_period_ms = $&default_ms"
 echo "zero_word_period_ms = $&zero_ms"
 echo "word_period_ms = $&word_ms"
+echo "steady_word_period_ms = $&steady_ms"
 echo "word_after_start_ms = $&word_at_ms"
 echo "load_delay_us = $&load_delay_us"
 echo "checks = $&checks"

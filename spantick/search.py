@@ -15,7 +15,8 @@ from .period import MeasurementError, crossings
 from .raw import read_raw
 
 ROOT      = Path(__file__).resolve().parent.parent
-LEVELS    = ["spice/trim_array.sp", "spice/bias.sp", "spice/ring.sp", "spice/spantick.sp"]
+LEVELS    = ["spice/trim_array.sp", "spice/bias.sp", "spice/ring.sp", "spice/spantick.sp",
+             "build/logic/trim_seq.spice"]
 STAGES    = 9
 BITS      = 8
 CODE_MAX  = 2 ** BITS - 1

@@ -2,9 +2,6 @@
 * spantick.sp  top level of the wake-up timer
 * ----------------------------------------------------------------------------
 
-* placed netlist of trim_seq with the kit's cell SPICE (make logic)
-.include build/logic/trim_seq.spice
-
 .subckt spantick vdd vss ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
 + ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick ready
 
