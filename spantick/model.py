@@ -1,0 +1,276 @@
+# ---------------------------------------------------------------------------
+# model.py  parameters and runs of the spantick_va period model
+# ---------------------------------------------------------------------------
+
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .ngspice import run
+from .period import MeasurementError, crossings
+from .raw import read_raw
+from .search import BITS, DEFAULT, PIN_LIST, ROOT, STAGES, StagePoint, deck, pins, stage_points, unit_currents
+
+OSDI = ROOT / "build/va/spantick_va.osdi"
+
+# cn sits just above Q near the trip, 30 mV above it at tt in the ring bench
+CN_ABOVE_TRIP = 0.03
+
+# capacitance probes run where the gate lines hold still, as in a hand-off
+PROBE_HZ = 1e4
+
+# model runs: periods after the first, whose stage 1 starts with no carried charge
+SKIP_PERIODS = 1
+MODEL_PERIODS = 2
+MODEL_STEP = 10e-6
+
+
+@dataclass
+class Parameters:
+    """Model parameters at one corner and temperature, in SI units."""
+    i_ptat_unit: float
+    i_ctat_unit: float
+    c_l: float
+    c_cn: float
+    v_trip: float
+    t_hand: float
+
+    def card(self, name="spantick_model"):
+        values = " ".join(f"{key}={value:.6e}" for key, value in asdict(self).items())
+        return f".model {name} spantick_va {values}"
+
+    def current(self, ptat, ctat):
+        return ptat * self.i_ptat_unit + ctat * self.i_ctat_unit
+
+    def estimate(self, ptat, ctat):
+        """T = 9 (C_L V_TRIP / I_CH + t_HAND), the period that the model's equations give."""
+        current = self.current(ptat, ctat)
+        if current <= 0:
+            raise MeasurementError(f"no charging current at codes {ptat} and {ctat}")
+        return STAGES * (self.c_l * self.v_trip / current + self.t_hand)
+
+
+# ---------------------------------------------------------------------------
+# Capacitances of the built netlist
+# ---------------------------------------------------------------------------
+
+def cmim_size(netlist_text):
+    """Width and length of the stage's cap_cmim, as the netlist gives them."""
+    match = re.search(r"^\.subckt\s+stage\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise MeasurementError("the netlist defines no stage subcircuit")
+    caps = re.findall(r"^x\S*\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", match.group(0), re.M | re.I)
+    if len(caps) != 1:
+        raise MeasurementError(f"the stage holds {len(caps)} cap_cmim devices, expected 1")
+    sizes = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", caps[0], re.I))
+    if set(sizes) != {"w", "l"}:
+        raise MeasurementError(f"cap_cmim of the stage has no w and l: {caps[0].strip()}")
+    return sizes["w"], sizes["l"]
+
+
+def capacitance_body(cn_voltage, q_voltage, width, length):
+    """Whole circuit held in its ring start state, with probes on cn, on Q of an idle stage and on a lone cap_cmim.
+
+    Each probe is a source whose AC current gives the node's capacitance as
+    Im(I) / (2 pi f). The 1 S start pins of ring_start.inc hold Q of stage 2
+    too, but they add only a real current.
+    """
+    return f"""
+vdd   vdd 0 {{vdd}}
+{pins(*DEFAULT)}
+xtop  vdd 0 {PIN_LIST} tick spantick
+ctick tick 0 50f
+vprobe_cn xtop.cn 0 dc {cn_voltage} ac 0
+vprobe_q  xtop.xring.xstage2.q 0 dc {q_voltage} ac 0
+vprobe_cmim cmim 0 dc {q_voltage} ac 0
+xprobe_cmim cmim 0 cap_cmim w={width} l={length}
+.include {ROOT / "benches/ring_start.inc"}
+.control
+alter vprobe_cn acmag = 1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let c_cn = -imag(i(vprobe_cn)) / (2 * pi * {PROBE_HZ})
+echo "c_cn = $&c_cn"
+alter vprobe_cn acmag = 0
+alter vprobe_q acmag = 1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let c_q = -imag(i(vprobe_q)) / (2 * pi * {PROBE_HZ})
+echo "c_q = $&c_q"
+alter vprobe_q acmag = 0
+alter vprobe_cmim acmag = 1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let c_cmim = -imag(i(vprobe_cmim)) / (2 * pi * {PROBE_HZ})
+echo "c_cmim = $&c_cmim"
+.endc
+"""
+
+
+def node_shunt(log):
+    """Capacitance (F) that ngspice's cshunt option adds to every node, 0 without it."""
+    found = re.findall(r"Option cshunt: \d+ capacitors added with (\S+) F each", log)
+    return float(found[-1]) if found else 0.0
+
+
+def capacitances(corner, cn_voltage, q_voltage, temp=None):
+    """C at Q of an idle stage, at cn, and of the stage's cap_cmim alone (F).
+
+    The ring runs put cshunt on every node, and the probes carry it as the
+    ring does. The cap_cmim figure is given without it.
+    """
+    width, length = cmim_size(Path(corner.netlist).read_text())
+    body = capacitance_body(cn_voltage, q_voltage, width, length)
+    result = run(deck(corner, "node capacitances", body, temp=temp), corner.workdir, "capacitance")
+    values = result.values
+    found = {"c_shunt": node_shunt(result.log)}
+    for name in ("c_q", "c_cn", "c_cmim"):
+        if name not in values:
+            raise MeasurementError(f"capacitance run printed no {name}")
+        if not 1e-15 < values[name] < 1e-9:
+            raise MeasurementError(f"{name} of {values[name]:.3e} F is no plausible capacitance")
+        found[name] = values[name]
+    found["c_cmim"] -= found["c_shunt"]
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Parameters from the block benches
+# ---------------------------------------------------------------------------
+
+def stage_at(points, temp):
+    """Trip point and t_HAND at a temperature, quadratic through the stage ramp's three points."""
+    temps = sorted(points)
+    if len(temps) != 3:
+        raise MeasurementError(f"stage ramp gave {len(temps)} temperatures, need 3")
+    if temp in points:
+        return points[temp]
+    trip = np.polyfit(temps, [points[t].trip for t in temps], 2)
+    hand = np.polyfit(temps, [points[t].hand for t in temps], 2)
+    return StagePoint(float(np.polyval(trip, temp)), float(np.polyval(hand, temp)))
+
+
+def parameters(corner, temps=None, points=None):
+    """Model parameters at each temperature (default: the corner's own), and the array current.
+
+    The unit currents come from the one-unit replicas on the gate lines, the
+    trip point and t_HAND from the stage ramp bench, and C_L and C_CN from AC
+    probes of the whole circuit at the corner's temperature, with cn just
+    above the trip and Q at half of it.
+    """
+    temps = [corner.temp] if temps is None else list(temps)
+    points = stage_points(corner) if points is None else points
+    room = stage_at(points, corner.temp)
+    cn_voltage = room.trip + CN_ABOVE_TRIP
+    caps = capacitances(corner, cn_voltage, room.trip / 2)
+    units = unit_currents(corner, temps, cn_voltage)
+    table = {}
+    for temp in temps:
+        stage = stage_at(points, temp)
+        table[temp] = Parameters(units[temp][0], units[temp][1], caps["c_q"], caps["c_cn"], stage.trip, stage.hand)
+    return table, caps, units
+
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+
+def tick_periods(time, tick, vdd, skip=SKIP_PERIODS):
+    """Periods between falling tick edges, the first skip left out."""
+    time = np.asarray(time, dtype=float)
+    tick = np.asarray(tick, dtype=float)
+    if time.size < 2 or time.shape != tick.shape or not np.all(np.diff(time) >= 0):
+        raise MeasurementError("tick waveform is empty, of unequal length or not in time order")
+    if not np.all(np.isfinite(tick)):
+        raise MeasurementError("tick waveform holds values that are not finite")
+    if tick.max() < 0.9 * vdd or tick.min() > 0.1 * vdd:
+        raise MeasurementError(f"tick swings from {tick.min():.3f} V to {tick.max():.3f} V, not rail to rail")
+    edges = crossings(time, tick, vdd / 2, "falling")
+    periods = np.diff(edges)[skip:]
+    if periods.size < 1:
+        raise MeasurementError(f"{edges.size} falling tick edges, need {skip + 2}")
+    return periods
+
+
+def model_body(parameters, ptat, ctat, stop, load_osdi=False):
+    """The model alone at fixed codes, load held high, por_b released after 1 us."""
+    osdi = f"pre_osdi {OSDI}\n" if load_osdi else ""
+    return f"""
+.option method=gear reltol=1e-4
+vdd  vdd 0 {{vdd}}
+{pins(ptat, ctat)}
+vload load 0 {{vdd}}
+vpor  por_b 0 pwl(0 0 1u 0 1.1u {{vdd}})
+nmodel vdd 0 {PIN_LIST} load por_b tick spantick_model
+{parameters.card()}
+ctick tick 0 50f
+.control
+{osdi}tran 1u {stop} 0 {MODEL_STEP}
+write model_data.raw v(tick)
+.endc
+"""
+
+
+def model_deck(title, body, vdd):
+    return f"* {title}\n.param vdd={vdd}\n{body}\n.end\n"
+
+
+def model_run_stop(parameters, ptat, ctat, periods=MODEL_PERIODS):
+    """Stop time that covers the skipped periods and the measured ones, with a stage to spare."""
+    return (SKIP_PERIODS + periods + 0.5) * parameters.estimate(ptat, ctat)
+
+
+def va_period(parameters, ptat, ctat, vdd, workdir, name="model", load_osdi=False):
+    """Mean period (s) of the model at fixed codes."""
+    if not OSDI.is_file():
+        raise MeasurementError(f"{OSDI} is missing (make model)")
+    stop = model_run_stop(parameters, ptat, ctat)
+    body = model_body(parameters, ptat, ctat, stop, load_osdi)
+    run(model_deck(f"model at codes {ptat} and {ctat}", body, vdd), workdir, name)
+    data = read_raw(Path(workdir) / "model_data.raw", ["v(tick)"])
+    return float(np.mean(tick_periods(data["time"], data["v(tick)"], vdd)))
+
+
+def sweep_body(parameters, codes, vdd, load_osdi=False):
+    """One deck that runs the model at each (ptat, ctat) pair and prints period_N for pair N.
+
+    A failed measure keeps its old value, so each period is set to -1 first
+    and a pair whose run gave no edges reads -1.
+    """
+    osdi = f"pre_osdi {OSDI}\n" if load_osdi else ""
+    lines = [".option method=gear reltol=1e-4", "vdd  vdd 0 {vdd}"]
+    for prefix in ("ptat", "ctat"):
+        lines += [f"v{prefix}{bit} {prefix}{bit} 0 0" for bit in range(BITS)]
+    lines += ["vload load 0 {vdd}", "vpor  por_b 0 pwl(0 0 1u 0 1.1u {vdd})",
+              f"nmodel vdd 0 {PIN_LIST} load por_b tick spantick_model", parameters.card(), "ctick tick 0 50f",
+              ".control", osdi.rstrip()]
+    for index, (ptat, ctat) in enumerate(codes):
+        for prefix, code in (("ptat", ptat), ("ctat", ctat)):
+            for bit in range(BITS):
+                lines.append(f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        stop = model_run_stop(parameters, ptat, ctat, periods=1)
+        lines += [f"tran 1u {stop:.6e} 0 {MODEL_STEP}",
+                  "let first = -1", "let second = -1",
+                  f"meas tran first when v(tick)={vdd / 2} fall={SKIP_PERIODS + 1}",
+                  f"meas tran second when v(tick)={vdd / 2} fall={SKIP_PERIODS + 2}",
+                  "if (first > 0) & (second > first)", "let period = second - first", "else", "let period = -1", "end",
+                  f'echo "period_{index} = $&period"', "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def va_sweep(parameters, codes, vdd, workdir, name="sweep", load_osdi=False):
+    """Periods (s) of the model at each (ptat, ctat) pair, from one ngspice run."""
+    if not OSDI.is_file():
+        raise MeasurementError(f"{OSDI} is missing (make model)")
+    body = sweep_body(parameters, codes, vdd, load_osdi)
+    # Each pair's first tran ends with a measure that may fail, which the
+    # deck catches itself, so those lines are allowed.
+    result = run(model_deck(f"model sweep of {len(codes)} codes", body, vdd), workdir, name,
+                 may_fail=("first", "second"))
+    periods = []
+    for index, pair in enumerate(codes):
+        value = result.values.get(f"period_{index}")
+        if value is None or value <= 0:
+            raise MeasurementError(f"model sweep gave no period at codes {pair}")
+        periods.append(value)
+    return np.array(periods)
