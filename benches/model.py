@@ -14,10 +14,10 @@ from spantick.search import DEFAULT, TARGET_MS, Corner, core_extracted, ring_per
 
 
 def model_side(corner):
-    table, caps, units = parameters(corner)
+    table, probes, units = parameters(corner)
     model = table[corner.temp]
     period = va_period(model, *DEFAULT, corner.vdd, corner.workdir / "model")
-    return model, caps, units[corner.temp], period
+    return model, probes[corner.temp], units[corner.temp], period
 
 
 def measure():
@@ -27,7 +27,7 @@ def measure():
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring = pool.submit(ring_period, corner, *DEFAULT, TARGET_MS * 1e-3)
         side = pool.submit(model_side, corner)
-        model, caps, units, period = side.result()
+        model, probes, units, period = side.result()
 
         # kept in the log for a corner where the ring stops
         print(f"model alone: {period * 1e3:.4f} ms, {model}", file=sys.stderr)
@@ -44,10 +44,11 @@ def measure():
         "i_ctat_unit_pa": model.i_ctat_unit * 1e12,
         "ich_units_na": model.current(*DEFAULT) * 1e9,
         "ich_array_na": units[2] * 1e9,
+        "i_leak_pa": model.i_leak * 1e12,
         "c_l_pf": model.c_l * 1e12,
-        "c_cmim_pf": caps["c_cmim"] * 1e12,
+        "c_cmim_pf": probes["c_cmim"] * 1e12,
         "c_cn_pf": model.c_cn * 1e12,
-        "c_shunt_ff": caps["c_shunt"] * 1e15,
+        "c_shunt_ff": probes["c_shunt"] * 1e15,
         "v_trip_mv": model.v_trip * 1e3,
         "t_hand_us": model.t_hand * 1e6,
         "ring_retries": transistors.retries,

@@ -18,6 +18,14 @@ OSDI = ROOT / "build/va/spantick_va.osdi"
 # cn sits just above Q near the trip, 30 mV above it at tt in the ring bench
 CN_ABOVE_TRIP = 0.03
 
+# The arrays pull cn towards vdd at the operating point of the stage ramp,
+# and its charge falling onto Q at the start carried Q past the trip at once
+# (0.32 V against 0.20 V in the ring at ff_hot). cn is therefore held at vss
+# until stage 1 starts, so Q reaches the trip at the ring's own slope.
+CN_CLAMP = """vclamp_cn clamp_cn 0 pwl(0 0 2u 0 3u 20)
+bclamp_cn cn 0 i = v(cn) * pow(10, -v(clamp_cn))
+"""
+
 # capacitance probes run where the gate lines hold still, as in a hand-off
 PROBE_HZ = 1e4
 
@@ -36,13 +44,14 @@ class Parameters:
     c_cn: float
     v_trip: float
     t_hand: float
+    i_leak: float = 0.0
 
     def card(self, name="spantick_model"):
         values = " ".join(f"{key}={value:.6e}" for key, value in asdict(self).items())
         return f".model {name} spantick_va {values}"
 
     def current(self, ptat, ctat):
-        return ptat * self.i_ptat_unit + ctat * self.i_ctat_unit
+        return ptat * self.i_ptat_unit + ctat * self.i_ctat_unit + self.i_leak
 
     def estimate(self, ptat, ctat):
         """T = 9 (C_L V_TRIP / I_CH + t_HAND), the period that the model's equations give."""
@@ -70,24 +79,31 @@ def cmim_size(netlist_text):
     return sizes["w"], sizes["l"]
 
 
-def capacitance_body(cn_voltage, q_voltage, width, length):
+def probe_body(cn_voltage, q_voltage, width, length):
     """Whole circuit held in its ring start state, with probes on cn, on Q of an idle stage and on a lone cap_cmim.
 
     Each probe is a source whose AC current gives the node's capacitance as
-    Im(I) / (2 pi f). The 1 S start pins of ring_start.inc hold Q of stage 2
-    too, but they add only a real current.
+    Im(I) / (2 pi f). The 1 S start pins of ring_start.inc hold every Q too,
+    but they add only a real current. Q of stage 1, which holds the token, is
+    held at the voltage of cn, so its steering switches pass no current and
+    the DC current of the cn probe is the arrays' current and every leakage
+    into cn, such as that of the steering junctions in their wells at vdd.
     """
     return f"""
 vdd   vdd 0 {{vdd}}
 {pins(*DEFAULT)}
 xtop  vdd 0 {PIN_LIST} tick spantick
 ctick tick 0 50f
-vprobe_cn xtop.cn 0 dc {cn_voltage} ac 0
-vprobe_q  xtop.xring.xstage2.q 0 dc {q_voltage} ac 0
+vprobe_cn   xtop.cn 0 dc {cn_voltage} ac 0
+vprobe_hold xtop.xring.xstage1.q 0 dc {cn_voltage}
+vprobe_q    xtop.xring.xstage2.q 0 dc {q_voltage} ac 0
 vprobe_cmim cmim 0 dc {q_voltage} ac 0
 xprobe_cmim cmim 0 cap_cmim w={width} l={length}
 .include {ROOT / "benches/ring_start.inc"}
 .control
+op
+let i_cn = -i(vprobe_cn)
+echo "i_cn = $&i_cn"
 alter vprobe_cn acmag = 1
 ac lin 1 {PROBE_HZ} {PROBE_HZ}
 let c_cn = -imag(i(vprobe_cn)) / (2 * pi * {PROBE_HZ})
@@ -112,23 +128,27 @@ def node_shunt(log):
     return float(found[-1]) if found else 0.0
 
 
-def capacitances(corner, cn_voltage, q_voltage, temp=None):
-    """C at Q of an idle stage, at cn, and of the stage's cap_cmim alone (F).
+def node_probes(corner, cn_voltage, q_voltage, temp=None):
+    """C at Q of an idle stage, at cn and of the stage's cap_cmim alone (F), and the current into cn (A).
 
     The ring runs put cshunt on every node, and the probes carry it as the
     ring does. The cap_cmim figure is given without it.
     """
     width, length = cmim_size(Path(corner.netlist).read_text())
-    body = capacitance_body(cn_voltage, q_voltage, width, length)
-    result = run(deck(corner, "node capacitances", body, temp=temp), corner.workdir, "capacitance")
+    body = probe_body(cn_voltage, q_voltage, width, length)
+    result = run(deck(corner, "node probes", body, temp=temp), corner.workdir,
+                 "probes" if temp is None else f"probes_{temp:g}c")
     values = result.values
     found = {"c_shunt": node_shunt(result.log)}
     for name in ("c_q", "c_cn", "c_cmim"):
         if name not in values:
-            raise MeasurementError(f"capacitance run printed no {name}")
+            raise MeasurementError(f"probe run printed no {name}")
         if not 1e-15 < values[name] < 1e-9:
             raise MeasurementError(f"{name} of {values[name]:.3e} F is no plausible capacitance")
         found[name] = values[name]
+    if "i_cn" not in values:
+        raise MeasurementError("probe run printed no i_cn")
+    found["i_cn"] = values["i_cn"]
     found["c_cmim"] -= found["c_shunt"]
     return found
 
@@ -149,25 +169,32 @@ def stage_at(points, temp):
     return StagePoint(float(np.polyval(trip, temp)), float(np.polyval(hand, temp)))
 
 
+def ramp_points(corner):
+    """Trip point and t_HAND from the stage ramp bench with cn held until stage 1 starts."""
+    return stage_points(corner, CN_CLAMP, "stage_ramp_clamped")
+
+
 def parameters(corner, temps=None, points=None):
-    """Model parameters at each temperature (default: the corner's own), and the array current.
+    """Model parameters at each temperature (default: the corner's own), with the probes and unit currents.
 
     The unit currents come from the one-unit replicas on the gate lines, the
-    trip point and t_HAND from the stage ramp bench, and C_L and C_CN from AC
-    probes of the whole circuit at the corner's temperature, with cn just
-    above the trip and Q at half of it.
+    trip point and t_HAND from the stage ramp, and C_L, C_CN and the leakage
+    into cn from probes of the whole circuit, with cn just above the trip and
+    Q at half of it. The leakage is the probe's cn current less the arrays'
+    own at the same voltage.
     """
     temps = [corner.temp] if temps is None else list(temps)
-    points = stage_points(corner) if points is None else points
-    room = stage_at(points, corner.temp)
-    cn_voltage = room.trip + CN_ABOVE_TRIP
-    caps = capacitances(corner, cn_voltage, room.trip / 2)
-    units = unit_currents(corner, temps, cn_voltage)
-    table = {}
+    points = ramp_points(corner) if points is None else points
+    table, probes, units = {}, {}, {}
     for temp in temps:
         stage = stage_at(points, temp)
-        table[temp] = Parameters(units[temp][0], units[temp][1], caps["c_q"], caps["c_cn"], stage.trip, stage.hand)
-    return table, caps, units
+        cn_voltage = stage.trip + CN_ABOVE_TRIP
+        probes[temp] = node_probes(corner, cn_voltage, stage.trip / 2, temp)
+        units[temp] = unit_currents(corner, [temp], cn_voltage)[temp]
+        unit_ptat, unit_ctat, array = units[temp]
+        table[temp] = Parameters(unit_ptat, unit_ctat, probes[temp]["c_q"], probes[temp]["c_cn"], stage.trip,
+                                 stage.hand, probes[temp]["i_cn"] - array)
+    return table, probes, units
 
 
 # ---------------------------------------------------------------------------
@@ -195,7 +222,7 @@ def model_body(parameters, ptat, ctat, stop, load_osdi=False):
     """The model alone at fixed codes, load held high, por_b released after 1 us."""
     osdi = f"pre_osdi {OSDI}\n" if load_osdi else ""
     return f"""
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5
 vdd  vdd 0 {{vdd}}
 {pins(ptat, ctat)}
 vload load 0 {{vdd}}
@@ -237,7 +264,7 @@ def sweep_body(parameters, codes, vdd, load_osdi=False):
     and a pair whose run gave no edges reads -1.
     """
     osdi = f"pre_osdi {OSDI}\n" if load_osdi else ""
-    lines = [".option method=gear reltol=1e-4", "vdd  vdd 0 {vdd}"]
+    lines = [".option method=gear reltol=1e-5", "vdd  vdd 0 {vdd}"]
     for prefix in ("ptat", "ctat"):
         lines += [f"v{prefix}{bit} {prefix}{bit} 0 0" for bit in range(BITS)]
     lines += ["vload load 0 {vdd}", "vpor  por_b 0 pwl(0 0 1u 0 1.1u {vdd})",

@@ -315,13 +315,20 @@ def ring_period(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring"):
 # Effective trip points
 # ---------------------------------------------------------------------------
 
-def stage_points(corner):
-    """Effective trip point and t_HAND at 0, 27 and 70 C from the stage ramp bench."""
+def stage_points(corner, extra="", name="stage_ramp"):
+    """Effective trip point and t_HAND at 0, 27 and 70 C from the stage ramp bench.
+
+    Lines in extra go into the deck ahead of its control block.
+    """
     text = (ROOT / "benches/stage_ramp.sp").read_text().splitlines()
     body = "\n".join(line for line in text[1:] if not re.match(r"\s*\.include\s+spice/", line, re.I))
     body = body.replace(".end\n", "\n") if body.rstrip().endswith(".end") else body
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
-    values = run(deck(corner, "stage ramp", body), corner.workdir, "stage_ramp").values
+    if extra:
+        if len(re.findall(r"^\.control\s*$", body, re.M)) != 1:
+            raise MeasurementError("stage ramp deck has no single control block to put lines ahead of")
+        body = re.sub(r"^\.control\s*$", lambda match: extra.rstrip() + "\n\n.control", body, flags=re.M)
+    values = run(deck(corner, "stage ramp", body), corner.workdir, name).values
     points = {}
     for temp, label in ((COLD, "0c"), (ROOM, "27c"), (HOT, "70c")):
         try:

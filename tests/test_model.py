@@ -81,7 +81,7 @@ def test_model_card_names_every_parameter():
     card = TYPICAL.card()
     assert card.startswith(".model spantick_model spantick_va ")
     for name in ("i_ptat_unit=3.000000e-12", "i_ctat_unit=5.000000e-12", "c_l=3.500000e-12",
-                 "c_cn=9.000000e-13", "v_trip=3.300000e-01", "t_hand=5.000000e-08"):
+                 "c_cn=9.000000e-13", "v_trip=3.300000e-01", "t_hand=5.000000e-08", "i_leak=0.000000e+00"):
         assert name in card
 
 
@@ -163,3 +163,10 @@ def test_sweep_resets_each_measure_before_it_runs():
 
 def model_result(values):
     return Result(deck=None, log="", raw=None, values=values)
+
+
+def test_leakage_adds_to_the_charging_current(tmp_path):
+    leaky = model.Parameters(3e-12, 5e-12, 3.5e-12, 0.9e-12, 0.33, 50e-9, i_leak=1.024e-9)
+    period = model.va_period(leaky, 128, 128, VDD, tmp_path, load_osdi=True)
+    assert period == pytest.approx(leaky.estimate(128, 128), rel=5e-3)
+    assert leaky.estimate(128, 128) == pytest.approx(TYPICAL.estimate(128, 128) / 2 + 225e-9, rel=1e-6)

@@ -46,6 +46,7 @@ module spantick_va(vdd, vss, ptat0, ptat1, ptat2, ptat3, ptat4, ptat5, ptat6, pt
 
     parameter real i_ptat_unit = 3.0e-12 from (0:inf);   // PTAT unit current (A)
     parameter real i_ctat_unit = 5.0e-12 from [0:inf);   // CTAT unit current (A)
+    parameter real i_leak      = 0.0;                    // current into cn beside the arrays' (A)
     parameter real c_l         = 3.5e-12 from (0:inf);   // stage capacitance at Q (F)
     parameter real c_cn        = 0.2e-12 from (0:inf);   // charging node capacitance (F)
     parameter real v_trip      = 0.33    from (0:inf);   // effective trip point of Q (V)
@@ -127,7 +128,7 @@ module spantick_va(vdd, vss, ptat0, ptat1, ptat2, ptat3, ptat4, ptat5, ptat6, pt
                   + 16 * V(bp4) + 32 * V(bp5) + 64 * V(bp6) + 128 * V(bp7);
         ctat_code = V(bc0) + 2 * V(bc1) + 4 * V(bc2) + 8 * V(bc3)
                   + 16 * V(bc4) + 32 * V(bc5) + 64 * V(bc6) + 128 * V(bc7);
-        i_ch = ptat_code * i_ptat_unit + ctat_code * i_ctat_unit;
+        i_ch = ptat_code * i_ptat_unit + ctat_code * i_ctat_unit + i_leak;
 
         // The arrays lose their current as cn reaches their headroom.
         I(vdd, cn) <+ i_ch * `step(V(vdd, cn) - v_headroom, w_logic);
