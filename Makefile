@@ -11,7 +11,8 @@ CORNER   ?= tt
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists model layout extracted main check test signoff pending bench crossings supply_step clean
+.PHONY: all netlists model layout extracted main check test signoff pending bench crossings supply_step \
+        model_records model_temperature model_trim clean
 
 all: netlists
 
@@ -115,6 +116,26 @@ crossings: .venv/done netlists
 # whole circuit through the 1 us step from 1.1 V to 1.3 V
 supply_step: .venv/done netlists
 	signoff sim $(RECORDS) supply_step --corner tt_low --out build/supply_step -j 1
+
+# period model alone over temperature and over every code, at each corner;
+# the plots are drawn from whatever records exist, and the target fails if
+# a corner gave none
+MODEL_RECORDS := signoff/model_records.toml
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
+model_records: model_temperature model_trim
+
+model_temperature: .venv/done netlists model extracted
+	rm -f build/records/model_temperature_*.csv
+	@status=0; signoff sim $(MODEL_RECORDS) model_temperature --corner $(MODEL_CORNERS) \
+	  --out build/model_temperature -j 2 || status=1; \
+	$(PYTHON) doc/plot_model_temperature.py build/records doc/model_temperature.png || status=1; exit $$status
+
+model_trim: .venv/done netlists model extracted
+	rm -f build/records/model_trim_*.csv
+	@status=0; signoff sim $(MODEL_RECORDS) model_trim --corner $(MODEL_CORNERS) \
+	  --out build/model_trim -j 2 || status=1; \
+	$(PYTHON) doc/plot_model_trim.py build/records doc/model_trim.png || status=1; exit $$status
 
 pending:
 	@echo '--- signoff/pending ---'

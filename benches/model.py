@@ -51,6 +51,7 @@ def measure():
         "c_shunt_ff": probes["c_shunt"] * 1e15,
         "v_trip_mv": model.v_trip * 1e3,
         "t_hand_us": model.t_hand * 1e6,
+        "vbp_mv": probes["v_bp"] * 1e3,
         "ring_retries": transistors.retries,
         "bias_extracted": float(core_extracted(corner.netlist)),
     }

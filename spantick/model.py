@@ -88,6 +88,10 @@ def probe_body(cn_voltage, q_voltage, width, length):
     held at the voltage of cn, so its steering switches pass no current and
     the DC current of the cn probe is the arrays' current and every leakage
     into cn, such as that of the steering junctions in their wells at vdd.
+    Its trip node is held low, as while it charges, because with Q above the
+    trip point the operating point can land in either state of the trigger
+    buffer, and in one of them the probe read 70 pA in place of 832 pA at
+    ff_hot.
     """
     return f"""
 vdd   vdd 0 {{vdd}}
@@ -96,14 +100,17 @@ xtop  vdd 0 {PIN_LIST} tick spantick
 ctick tick 0 50f
 vprobe_cn   xtop.cn 0 dc {cn_voltage} ac 0
 vprobe_hold xtop.xring.xstage1.q 0 dc {cn_voltage}
+vprobe_trip xtop.xring.xstage1.trip 0 dc 0
 vprobe_q    xtop.xring.xstage2.q 0 dc {q_voltage} ac 0
 vprobe_cmim cmim 0 dc {q_voltage} ac 0
 xprobe_cmim cmim 0 cap_cmim w={width} l={length}
 .include {ROOT / "benches/ring_start.inc"}
 .control
 op
-let i_cn = -i(vprobe_cn)
+let i_cn = i(vprobe_cn)
+let v_bp = v(xtop.vbp)
 echo "i_cn = $&i_cn"
+echo "v_bp = $&v_bp"
 alter vprobe_cn acmag = 1
 ac lin 1 {PROBE_HZ} {PROBE_HZ}
 let c_cn = -imag(i(vprobe_cn)) / (2 * pi * {PROBE_HZ})
@@ -146,9 +153,10 @@ def node_probes(corner, cn_voltage, q_voltage, temp=None):
         if not 1e-15 < values[name] < 1e-9:
             raise MeasurementError(f"{name} of {values[name]:.3e} F is no plausible capacitance")
         found[name] = values[name]
-    if "i_cn" not in values:
-        raise MeasurementError("probe run printed no i_cn")
-    found["i_cn"] = values["i_cn"]
+    for name in ("i_cn", "v_bp"):
+        if name not in values:
+            raise MeasurementError(f"probe run printed no {name}")
+        found[name] = values[name]
     found["c_cmim"] -= found["c_shunt"]
     return found
 
@@ -169,12 +177,22 @@ def stage_at(points, temp):
     return StagePoint(float(np.polyval(trip, temp)), float(np.polyval(hand, temp)))
 
 
-def ramp_points(corner):
-    """Trip point and t_HAND from the stage ramp bench with cn held until stage 1 starts."""
-    return stage_points(corner, CN_CLAMP, "stage_ramp_clamped")
+def ramp_points(corner, vbp=None):
+    """Trip point and t_HAND from the stage ramp bench with cn held until stage 1 starts.
+
+    With vbp (V at 0, 27 and 70 C), the starving bias of the stages is held
+    at those values, as the whole circuit sets it.
+    """
+    extra = CN_CLAMP
+    name = "stage_ramp_clamped"
+    if vbp is not None:
+        table = ", ".join(f"{temp:g}, {vbp[temp]:.6f}" for temp in sorted(vbp))
+        extra += f"bforce_vbp vbp 0 v = pwl(temper, {table})\n"
+        name = "stage_ramp_vbp"
+    return stage_points(corner, extra, name)
 
 
-def parameters(corner, temps=None, points=None):
+def parameters(corner, temps=None):
     """Model parameters at each temperature (default: the corner's own), with the probes and unit currents.
 
     The unit currents come from the one-unit replicas on the gate lines, the
@@ -182,14 +200,23 @@ def parameters(corner, temps=None, points=None):
     into cn from probes of the whole circuit, with cn just above the trip and
     Q at half of it. The leakage is the probe's cn current less the arrays'
     own at the same voltage.
+
+    The whole circuit loads vbp differently from the stage ramp (at ff_hot
+    its V_SG is 5 mV smaller, and the trip 6 mV lower), so the ramp runs a
+    second time with vbp held at the whole circuit's value.
     """
     temps = [corner.temp] if temps is None else list(temps)
-    points = ramp_points(corner) if points is None else points
-    table, probes, units = {}, {}, {}
+    free = ramp_points(corner)
+    probes = {temp: node_probes(corner, free[temp].trip + CN_ABOVE_TRIP, free[temp].trip / 2, temp)
+              for temp in free}
+    points = ramp_points(corner, {temp: probes[temp]["v_bp"] for temp in free})
+    table, units = {}, {}
     for temp in temps:
         stage = stage_at(points, temp)
-        cn_voltage = stage.trip + CN_ABOVE_TRIP
-        probes[temp] = node_probes(corner, cn_voltage, stage.trip / 2, temp)
+        guess = stage_at(free, temp).trip
+        cn_voltage = guess + CN_ABOVE_TRIP
+        if temp not in probes:
+            probes[temp] = node_probes(corner, cn_voltage, guess / 2, temp)
         units[temp] = unit_currents(corner, [temp], cn_voltage)[temp]
         unit_ptat, unit_ctat, array = units[temp]
         table[temp] = Parameters(unit_ptat, unit_ctat, probes[temp]["c_q"], probes[temp]["c_cn"], stage.trip,
