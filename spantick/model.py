@@ -26,6 +26,8 @@ CN_CLAMP = """vclamp_cn clamp_cn 0 pwl(0 0 2u 0 3u 20)
 bclamp_cn cn 0 i = v(cn) * pow(10, -v(clamp_cn))
 """
 
+RAMP_RUN = "stage_ramp_clamped"
+
 # capacitance probes run where the gate lines hold still, as in a hand-off
 PROBE_HZ = 1e4
 
@@ -177,19 +179,53 @@ def stage_at(points, temp):
     return StagePoint(float(np.polyval(trip, temp)), float(np.polyval(hand, temp)))
 
 
-def ramp_points(corner, vbp=None):
-    """Trip point and t_HAND from the stage ramp bench with cn held until stage 1 starts.
+def ramp_points(corner):
+    """Trip point and t_HAND from the stage ramp bench with cn held until stage 1 starts."""
+    return stage_points(corner, CN_CLAMP, RAMP_RUN)
 
-    With vbp (V at 0, 27 and 70 C), the starving bias of the stages is held
-    at those values, as the whole circuit sets it.
-    """
-    extra = CN_CLAMP
-    name = "stage_ramp_clamped"
-    if vbp is not None:
-        table = ", ".join(f"{temp:g}, {vbp[temp]:.6f}" for temp in sorted(vbp))
-        extra += f"bforce_vbp vbp 0 v = pwl(temper, {table})\n"
-        name = "stage_ramp_vbp"
-    return stage_points(corner, extra, name)
+
+def ramp_bias(corner):
+    """vbp at the start of each temperature's ramp, from the operating points in the stage ramp's log."""
+    order = re.search(r"^foreach t ([-\d. ]+)$", (ROOT / "benches/stage_ramp.sp").read_text(), re.M)
+    if not order:
+        raise MeasurementError("stage ramp deck has no foreach line over its temperatures")
+    temps = [float(value) for value in order.group(1).split()]
+    blocks = (corner.workdir / f"{RAMP_RUN}.log").read_text().split("Initial Transient Solution")[1:]
+    if len(blocks) != len(temps):
+        raise MeasurementError(f"stage ramp log holds {len(blocks)} operating points for {len(temps)} temperatures")
+    found = {}
+    for temp, block in zip(temps, blocks):
+        match = re.search(r"^vbp\s+(\S+)\s*$", block, re.M)
+        if not match:
+            raise MeasurementError(f"stage ramp operating point at {temp:g} C has no vbp")
+        found[temp] = float(match.group(1))
+    return found
+
+
+def trip_body(settings):
+    """A cleared stage, as the stage ramp's DC probe, swept in Q at each (temp, vbp) pair."""
+    lines = [".option gmin=1e-15 abstol=1e-14", "vdd  vdd  0 {vdd}", "vbias bias 0 0",
+             "xprobe vdd 0 bias vdd vdd vdd 0 vdd token_probe tokenb_probe tripb_probe stage",
+             "vq xprobe.q 0 0", ".control"]
+    for index, (temp, vbp) in enumerate(settings):
+        lines += [f"option temp = {temp:g}", f"alter vbias dc = {vbp:.6f}", "dc vq 0.1 0.6 0.1m",
+                  "let half = v(vdd)[0] / 2", "let trip = -1", "meas dc trip when v(tripb_probe)=half fall=1",
+                  f'echo "trip_{index} = $&trip"', "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def dc_trips(corner, settings):
+    """DC trip point (V) of a stage at each (temp, vbp) pair."""
+    values = run(deck(corner, "stage trip points", trip_body(settings)), corner.workdir, "trips",
+                 may_fail=("trip",)).values
+    trips = []
+    for index, pair in enumerate(settings):
+        value = values.get(f"trip_{index}")
+        if value is None or value <= 0:
+            raise MeasurementError(f"DC trip sweep gave no trip point at {pair[0]:g} C, vbp {pair[1]:.4f} V")
+        trips.append(value)
+    return trips
 
 
 def parameters(corner, temps=None):
@@ -202,14 +238,21 @@ def parameters(corner, temps=None):
     own at the same voltage.
 
     The whole circuit loads vbp differently from the stage ramp (at ff_hot
-    its V_SG is 5 mV smaller, and the trip 6 mV lower), so the ramp runs a
-    second time with vbp held at the whole circuit's value.
+    its V_SG is 5 mV smaller), which moves the trip point. The trip point is
+    therefore shifted by the change of the DC trip point between the two
+    values of vbp. A second ramp with vbp held at the whole circuit's value
+    gave the same figure at ff_hot, but at ss_cold, 0 C its stage 2 latch
+    flipped before tripb1 reached mid-supply and the ramp's measure failed.
     """
     temps = [corner.temp] if temps is None else list(temps)
     free = ramp_points(corner)
+    ramp_vbp = ramp_bias(corner)
     probes = {temp: node_probes(corner, free[temp].trip + CN_ABOVE_TRIP, free[temp].trip / 2, temp)
               for temp in free}
-    points = ramp_points(corner, {temp: probes[temp]["v_bp"] for temp in free})
+    settings = [(temp, vbp) for temp in sorted(free) for vbp in (ramp_vbp[temp], probes[temp]["v_bp"])]
+    trips = dc_trips(corner, settings)
+    points = {temp: StagePoint(free[temp].trip + trips[2 * index + 1] - trips[2 * index], free[temp].hand)
+              for index, temp in enumerate(sorted(free))}
     table, units = {}, {}
     for temp in temps:
         stage = stage_at(points, temp)

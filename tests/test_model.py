@@ -8,7 +8,7 @@ import pytest
 from spantick import model
 from spantick.ngspice import Result
 from spantick.period import MeasurementError
-from spantick.search import StagePoint
+from spantick.search import Corner, StagePoint
 
 VDD = 1.2
 TYPICAL = model.Parameters(3e-12, 5e-12, 3.5e-12, 0.9e-12, 0.33, 50e-9)
@@ -170,3 +170,35 @@ def test_leakage_adds_to_the_charging_current(tmp_path):
     period = model.va_period(leaky, 128, 128, VDD, tmp_path, load_osdi=True)
     assert period == pytest.approx(leaky.estimate(128, 128), rel=5e-3)
     assert leaky.estimate(128, 128) == pytest.approx(TYPICAL.estimate(128, 128) / 2 + 225e-9, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Stage ramp and trip points
+# ---------------------------------------------------------------------------
+
+def operating_point(vbp):
+    return f"Initial Transient Solution\n--------------------------\n\nNode    Voltage\nvdd   1.2\nvbp   {vbp}\ncn   0.3\n"
+
+
+def test_ramp_bias_follows_the_order_of_the_ramp_temperatures(tmp_path):
+    corner = model_corner(tmp_path)
+    (tmp_path / f"{model.RAMP_RUN}.log").write_text("".join(operating_point(v) for v in (0.81, 0.83, 0.82)))
+    assert model.ramp_bias(corner) == {0.0: 0.81, 70.0: 0.83, 27.0: 0.82}
+
+
+@pytest.mark.parametrize("log", [operating_point(0.81) * 2, operating_point(0.81) * 2 + "Initial Transient Solution\n"])
+def test_ramp_bias_fails_on_a_missing_operating_point(tmp_path, log):
+    (tmp_path / f"{model.RAMP_RUN}.log").write_text(log)
+    with pytest.raises(MeasurementError):
+        model.ramp_bias(model_corner(tmp_path))
+
+
+def test_trip_sweep_fails_on_a_missing_trip(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "run", lambda *args, **kwargs: model_result({"trip_0": 0.25, "trip_1": -1.0}))
+    monkeypatch.setattr(model, "deck", lambda corner, title, body: body)
+    with pytest.raises(MeasurementError, match="no trip point at 27 C"):
+        model.dc_trips(model_corner(tmp_path), [(27.0, 0.98), (27.0, 0.99)])
+
+
+def model_corner(tmp_path):
+    return Corner("tt", "tt", VDD, 27.0, "header.spice", str(tmp_path / "cells.spice"), tmp_path)
