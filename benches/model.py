@@ -42,7 +42,7 @@ def measure():
         "period_ms_formula": model.estimate(*DEFAULT) * 1e3,
         "i_ptat_unit_pa": model.i_ptat_unit * 1e12,
         "i_ctat_unit_pa": model.i_ctat_unit * 1e12,
-        "ich_units_na": model.current(*DEFAULT) * 1e9,
+        "ich_na": model.current(*DEFAULT) * 1e9,
         "ich_array_na": units[2] * 1e9,
         "i_leak_pa": model.i_leak * 1e12,
         "c_l_pf": model.c_l * 1e12,
