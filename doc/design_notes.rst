@@ -888,3 +888,209 @@ release of por_b (line_slew_aid in signoff/pending). The steady period of
 the bench comes from a confirm run with 50 fF on every node, so even a run
 without cshunt would be compared against one with it. The bench prints the
 node capacitance of the run behind its figure as startup_cshunt_ff.
+
+8. Period model
+===============
+
+8.1 Equations. va/spantick_va.va models the ring in continuous time with
+ddt alone, because OpenVAF compiles cross, timer, transition, idtmod and
+absdelay but simulates them wrongly. Nine stages share one charging node
+cn of capacitance C_CN. Each stage k has a cap Q_k of C_L, a trip state
+t_k, a delayed trip u_k and a token share a_k. With the smooth step
+s(x, w) = (1 + tanh(x / w)) / 2, the states follow the equations below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - State
+     - Equation
+   * - latched bit b of each array
+     - tau_latch db/dt = L (1 - P) (s(V_pin - V_DD/2) - b) + P (b_0 - b),
+       with L = s(V_load - V_DD/2), P = s(V_DD/2 - V_por_b) and b_0 the
+       power-on default (bit 7 set)
+   * - charging current
+     - I_CH = ptat_code I_PTAT + ctat_code I_CTAT + I_LEAK, the codes being
+       the bits weighted 2^k, into cn while cn stays v_headroom below vdd
+   * - cn
+     - C_CN dV_cn/dt = I_CH - sum over k of the steering currents
+   * - Q_k
+     - C_L dQ_k/dt = s(a_k - 1/2) (1 - t_k) (V_cn - Q_k) / r_steer, less
+       Q_k / r_hold once the stage has passed its token
+   * - trip
+     - t_k = s(Q_k - V_TRIP, w_trip)
+   * - delayed trip
+     - (t_HAND / ln 2) du_k/dt = t_k - u_k, so u_k crosses 1/2 t_HAND after
+       a step of t_k
+   * - token
+     - tau_token da_k/dt = p_(k-1) - p_k, with p_k = a_k s(u_k + a_(k+1) - 1/2),
+       so the token passes on once the delayed trip is high and the
+       transfer goes on by itself once the next stage holds part of it
+   * - tick
+     - driven to V_DD s(a_1 - 1/2) through r_out
+
+The steering current of a stage stops at its trip, and cn keeps its charge
+until the next stage's steering current starts, so the charge of C_CN is
+carried into the next stage as in the circuit (architecture, section 3.3).
+Over a stage the current supplies C_L V_TRIP, and C_CN cancels, so the
+period is 9 C_L V_TRIP / I_CH. t_HAND adds nothing as long as cn holds the
+charge that arrives during it. A weak keeper holds each token share at 0
+or 1, and stage 1 takes the token when the shares add up to less than a
+half, as the no-token detector does. At the operating point ($abstime of
+0) and while por_b is low the ring returns to one token in stage 1 with
+every cap discharged. The token states are stiff against the ramp's time
+steps, and trapezoidal integration rings on them, so the model is run with
+method=gear, as every deck of the project is. tests/test_model.py holds
+the compiled model within 0.5 % of that period.
+
+8.2 Parameters. The model bench (benches/model.py, spantick/model.py)
+takes every parameter from the block benches at the corner of the run, as
+the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Source
+   * - i_ptat_unit, i_ctat_unit
+     - one-unit replicas on the two gate lines at the default code
+       (spantick/search.py, unit_currents), with cn at V_TRIP + 30 mV, where
+       cn sits near the trip in the ring
+   * - i_leak
+     - DC current into cn of the whole circuit in its ring start state, with
+       cn and Q of stage 1 held at the same voltage and the trip node of
+       stage 1 held low, less the arrays' own current at that voltage
+   * - c_l
+     - AC probe of Q of an idle stage in the whole circuit at 10 kHz, where
+       the gate lines hold still: the cap_cmim, its devices and the 50 fF of
+       cshunt that the ring runs put on every node
+   * - c_cn
+     - AC probe of cn at 10 kHz in the same deck: bit drains, wire load,
+       the steering junctions of all nine stages and their cshunt
+   * - v_trip, t_hand
+     - the stage ramp bench with cn held at vss until stage 1 starts, its
+       trip point shifted by the change of the DC trip point of a stage
+       between the ramp's vbp and the whole circuit's (8.3)
+   * - w_trip, tau_latch, tau_token, r_steer, r_hold, r_out
+     - fixed at 1 mV, 2 ns, 10 ns, 1 MOhm, 1 MOhm and 10 kOhm
+
+The bench runs the whole circuit at the default code (ring_period of
+spantick/search.py) on one core and the block benches and the model on the
+other, and prints period_error_pct = 100 |T_model - T_transistors| /
+T_transistors with the parameters it used.
+
+8.3 Attempts at ff_hot. The first bench met the row at tt and missed it
+by far at ff_hot (`signoff sim signoff/spantick.toml model --corner ...`
+for each run below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - tt
+     - ff_hot
+     - ss_cold
+   * - Stage ramp as it stands (53c8574)
+     - 1.72 %
+     - 63.96 %
+     - not run
+   * - cn held until stage 1 starts (the hold of 1b7cc70 without its
+       leakage term)
+     - not run
+     - 7.09 %
+     - not run
+   * - and the leakage into cn, and a second ramp with vbp held at the whole
+       circuit's value (4b29e4f)
+     - 0.52 %
+     - 0.19 %
+     - the second ramp's measure failed at 0 C
+   * - the second ramp replaced by the DC trip shift (d1bf304, ss_cold on
+       e9a4619)
+     - 0.062 %
+     - 0.89 %
+     - 0.090 %
+
+The stage ramp bench solves its operating point with no steering path out
+of cn, so the arrays pull cn up to about 1.01 V at ff_hot. When stage 1
+starts, that charge falls onto Q, which jumps to 0.295 V within 0.5 µs,
+past the DC trip point of 0.213 V, and trips at 322 mV, while in the ring Q
+trips at 204 mV (a copy of the ring deck with Q saved). At tt the jump is
+smaller and the trip reads 332.6 mV against 329.4 mV with cn held. The
+bench's own figures, trip_effective and hand_time, are unchanged.
+
+With cn held the model still ran 7 % long at ff_hot. Two causes were
+found. The steering switches of the eight idle stages sit in wells at vdd
+with cn across their junctions, and push 29.5 pA into cn at ff_hot (3.5 pA
+each, read by ammeters in a copy of the stage), which the unit replicas do
+not see. The whole circuit also loads vbp differently, so its V_SG is
+4.6 mV smaller than in the stage ramp at 70 C, the starving current is
+smaller and the trip point 7.1 mV lower. A second ramp with vbp held gave
+203.6 mV, against 204.3 mV in the ring, but at ss_cold, 0 C, its stage 2
+latch flipped before tripb1 reached mid-supply and the ramp's measure
+failed, so the DC trip shift between the two values of vbp takes its place.
+It gives 4.9 mV at ff_hot, 70 C, about two thirds of the ramp's shift.
+
+8.4 Results. The bench meets model_agreement at every corner on the runs
+of d1bf304 (ss_cold on e9a4619), as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model period (ms)
+     - 10.258
+     - 9.045
+     - 6.892
+   * - Transistor period (ms)
+     - 10.264
+     - 9.053
+     - 6.831
+   * - period_error_pct
+     - 0.062
+     - 0.090
+     - 0.891
+   * - I_PTAT, I_CTAT unit (pA)
+     - 3.098, 4.563
+     - 1.551, 11.106
+     - 4.592, 1.665
+   * - I_LEAK (pA)
+     - 0.24
+     - -0.32
+     - 29.5
+   * - C_L, C_CN (pF)
+     - 3.422, 1.502
+     - 3.753, 1.636
+     - 3.092, 1.496
+   * - cap_cmim alone (pF)
+     - 3.371
+     - 3.702
+     - 3.040
+   * - V_TRIP (mV), t_HAND (µs)
+     - 326.8, 0.050
+     - 433.8, 0.142
+     - 205.8, 0.035
+
+At ss_cold the first ring run stopped with "timestep too small" at 1.03 ms
+(node ptat0), and its repeat with trtol=1 and a 20 µs step limit ran
+through at 9.053 ms, which the bench prints as ring_retries = 1. The ring
+bench's own repeat within one deck gives the same period there, but signoff
+voids that run for the stop in its log (ring_corners in signoff/pending).
+A bench run takes 3.5 to 6.5 minutes of two cores.
+
+8.5 Wide hold switch fault. tests/faults/hold_switch_wide.patch enters the
+stage's hold switch with w=30u in place of 0.3u. In a copy of the project
+at e9a4619 with the patch applied, hold_leak_pa at ff_hot reads 12.11 pA
+against 0.133 pA without it (limit 5), so that row catches it (`signoff
+sim signoff/spantick.toml hold_leak --corner ff_hot`). The off current
+flows out of the charging stage's Q, which the model does not see, and the
+wider drain adds 70 fF at Q. The model bench at ff_hot then reads C_L of
+3.162 pF against 3.092 pF, a transistor period of 7.243 ms against
+6.831 ms and period_error_pct of 2.75 % against 0.89 %. A first patch
+that entered C_L with l=4.7u stopped the ring bench at tt with "timestep
+too small" at 0.48 ms, so it gave no failing figure and was dropped.

@@ -135,6 +135,7 @@ Two commands do all the set-up on a fresh machine:
 | `make main`  | builds the netlists and runs the whole circuit at tt (ring bench), printing the period and the supply current |
 | `make check` | builds the Python environment and the netlists, runs the pytest cases and `signoff run` on both configurations, and prints signoff/pending |
 | `make crossings`, `make supply_step` | records outside CI: block benches at the crossings of the ranges, and the whole circuit through a 1 µs supply step (signoff/records.toml) |
+| `make model_temperature`, `make model_trim` | records outside CI: the Verilog-A period model alone over 0 °C to 70 °C and over every code of each array at each corner, with its parameters from the block benches (signoff/model_records.toml, design note 8) |
 
 `.ci/run` installs the system packages and calls `make check`. One bench at
 one corner runs with `make bench BENCH=ref_dc CORNER=ff_hot`.
@@ -147,6 +148,7 @@ The sources are laid out as follows.
 |------------|-----------------------------------------------------------------|
 | xschem/    | leaf cells (ref_core, ctat_gen, trim_latch, trim_bit, stage, por, driver) |
 | spice/     | hand-written levels above them (trim_array, bias, ring, spantick) |
+| va/        | Verilog-A period model spantick_va, compiled by OpenVAF (`make model`) |
 | layout/    | Magic script of the bias core, its EXTBlock fix and its plot      |
 | benches/   | ngspice decks and the Python command benches (trim, startup)    |
 | spantick/  | measurement code: raw-file reader, period and jitter extractors, trim search, merge of extracted devices |
