@@ -11,7 +11,8 @@ CORNER   ?= tt
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists model layout extracted logic logic_cells main check test signoff pending bench crossings supply_step stage1_change clean
+.PHONY: all netlists model layout extracted logic logic_cells main check test signoff pending bench crossings \
+        supply_step stage1_change model_records model_temperature model_trim clean
 
 all: netlists
 
@@ -134,6 +135,26 @@ supply_step: .venv/done netlists model logic
 # trim_seq and the model with a zero word arriving inside stage 1
 stage1_change: .venv/done model
 	signoff sim $(RECORDS) logic_stage1_change --corner tt_low --out build/stage1_change -j 1
+
+# period model alone over temperature and over every code, at each corner;
+# the plots are drawn from whatever records exist, and the target fails if
+# a corner gave none
+MODEL_RECORDS := signoff/model_records.toml
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
+model_records: model_temperature model_trim
+
+model_temperature: .venv/done netlists model extracted
+	rm -f build/records/model_temperature_*.csv
+	@status=0; signoff sim $(MODEL_RECORDS) model_temperature --corner $(MODEL_CORNERS) \
+	  --out build/model_temperature -j 2 || status=1; \
+	$(PYTHON) doc/plot_model_temperature.py build/records doc/model_temperature.png || status=1; exit $$status
+
+model_trim: .venv/done netlists model extracted
+	rm -f build/records/model_trim_*.csv
+	@status=0; signoff sim $(MODEL_RECORDS) model_trim --corner $(MODEL_CORNERS) \
+	  --out build/model_trim -j 2 || status=1; \
+	$(PYTHON) doc/plot_model_trim.py build/records doc/model_trim.png || status=1; exit $$status
 
 pending:
 	@echo '--- signoff/pending ---'

@@ -146,6 +146,7 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | builds the Python environment and the netlists, runs the pytest cases and `signoff run` on both configurations, and prints signoff/pending |
 | `make crossings`, `make supply_step` | records outside CI: block benches at the crossings of the ranges, and the whole circuit through a 1 µs supply step (signoff/records.toml) |
 | `make logic`, `make model` | the placed trim_seq and its SPICE netlist, and the compiled model |
+| `make model_temperature`, `make model_trim` | records outside CI: the Verilog-A period model alone over 0 °C to 70 °C and over every code of each array at each corner, with its parameters from the block benches (signoff/model_records.toml, design note 10) |
 
 `.ci/run` installs the system packages and calls `make check`. One bench at
 one corner runs with `make bench BENCH=ref_dc CORNER=ff_hot`.
@@ -159,7 +160,7 @@ The sources are laid out as follows.
 | xschem/    | leaf cells (ref_core, ctat_gen, trim_latch, trim_bit, stage, por, driver) |
 | spice/     | hand-written levels above them (trim_array, bias, ring, spantick) |
 | rtl/       | trim_seq in SystemVerilog                                       |
-| va/        | spantick_va, the Verilog-A period model                         |
+| va/        | Verilog-A period model spantick_va, compiled by OpenVAF (`make model`) |
 | flow/      | design files of trim_seq for the stock OpenROAD flow            |
 | layout/    | Magic script of the bias core, its EXTBlock fix and its plot      |
 | benches/   | ngspice decks and the Python command benches (trim, startup)    |
