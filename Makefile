@@ -103,7 +103,7 @@ main: .venv/done netlists logic
 bench: .venv/done netlists model logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: .venv/done netlists model
+test: .venv/done netlists model logic
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any of them fails
