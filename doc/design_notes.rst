@@ -1205,15 +1205,34 @@ testbench now asserts por_b 1 ns before its x and z.
 circuit, the ring bench at tt drew 12.8 nA against 6.71 nA before. The
 starved last stage of the tick driver gave edges of 0.13 V/µs (7.6 µs from
 10 % to 90 %), and trim_seq's cells drew 5.9 nA, of which 52 pC a period
-flowed during the tick edges and 0.8 nA was static leakage (a run of
-ring.sp with trim_seq and the driver on their own supplies, tt, on
-70c40a5's netlists). The stage latch that drives token1 is unstarved, and
-its edges take 30 ns, so the driver is now two unstarved inverters with
-thick-oxide pull-downs and no starving source. tick then switches in 10 ns,
-trim_seq draws 0.90 nA and the driver 0.09 nA, and the ring bench reads
-10.27 ms and 7.71 nA at tt (`signoff sim signoff/spantick.toml ring
+flowed during the tick edges and 0.8 nA was static leakage (a hand-edited
+copy of the ring deck with trim_seq and the driver on their own supplies,
+tt, with the driver of b602468). The stage latch that drives token1 is
+unstarved, and its edges take 30 ns, so the driver is now two unstarved
+inverters and no starving source. In the same copy with thin-oxide
+pull-downs, tick switched in 10 ns, trim_seq drew 0.90 nA and the driver
+0.09 nA. The committed driver has thick-oxide pull-downs against leakage
+at ff_hot, and with it the ring bench reads 10.27 ms and 7.71 nA at tt (`signoff sim signoff/spantick.toml ring
 --corner tt` on 70c40a5). A starved stage latch would bring the slow edge
 back, so the driver must then regenerate.
+
+9.8 Zero word in the whole circuit. benches/zero_word.sp starts the whole
+circuit with por_b pinned low, releases it after 100 ns, holds every pin at
+zero for two periods and puts the word 155/115 on the pins 0.21 ms into
+stage 1 of the third period. benches/zero_word.py runs it, and repeats a
+run that a hand-off stops. At tt (`signoff sim signoff/spantick.toml
+zero_word --corner tt` on d781902) the first run stopped with
+"timestep too small" at 28.8 ms and its repeat with trtol=1 and a 20 µs
+step limit ran through. No load and no ready came under the zero word, the
+ring ran 10.31 ms and 10.28 ms at the default code, load rose 10 ns after
+the next start of stage 1, and ready followed. The first period under the
+new word read 9.02 ms and the next 9.97 ms, so the code change shortened
+the period it began by about 10 %. The bits switched on at that start of
+stage 1 release their drain charge into cn, which the drawn core's long
+drain tracks make large (6.10, code_settling in signoff/pending). A first
+cut of the bench set start_reset before including ring_start.inc, whose
+own default then won, so the latches took the zero word in the operating
+point and stage 1 ran for 28 ms until the word arrived.
 
 10. Period model
 ================
