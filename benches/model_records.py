@@ -30,7 +30,7 @@ def revision():
 
 def write_csv(path, header, rows, corner, command):
     RECORDS.mkdir(parents=True, exist_ok=True)
-    lines = [f"# {corner.name}, commit {revision()}, {command}", ",".join(header)]
+    lines = [f"# {corner.name}, commit {REVISION}, {command}", ",".join(header)]
     lines += [",".join(f"{value:.6g}" if isinstance(value, float) else str(value) for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     print(f"wrote {path}", file=sys.stderr)
@@ -84,6 +84,8 @@ def trim(corner):
 
 
 if __name__ == "__main__":
+    # taken before the runs, which the worktree may outlast
+    REVISION = revision()
     records = {"temperature": temperature, "trim": trim}
     if len(sys.argv) != 2 or sys.argv[1] not in records:
         sys.exit(f"usage: model_records.py {' | '.join(records)}")

@@ -1094,3 +1094,55 @@ wider drain adds 70 fF at Q. The model bench at ff_hot then reads C_L of
 6.831 ms and period_error_pct of 2.75 % against 0.89 %. A first patch
 that entered C_L with l=4.7u stopped the ring bench at tt with "timestep
 too small" at 0.48 ms, so it gave no failing figure and was dropped.
+
+8.6 Records. Two records outside CI run the model alone at each corner,
+with its parameters from the same block benches (`make model_temperature`
+and `make model_trim` on ed9fa56, signoff/model_records.toml). The
+temperature record runs the default code 128/128, because the trimmed codes
+of spantick/search.py need four or more whole-circuit ring runs at each
+corner and give none at ss_cold. Its ten points from 0 C to 70 C each take
+their own unit currents, leakage, C_L and C_CN, and the trip point and
+t_HAND through the stage ramp's three temperatures. The trim record sweeps
+each array from 0 to 255 with the other at 128, at the corner's own
+temperature. The results are given in the table below, and the plots are
+doc/model_temperature.png and doc/model_trim.png (drawn by
+doc/plot_model_temperature.py and doc/plot_model_trim.py from the CSV files
+in build/records).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Period at 0 C and 70 C, code 128/128 (ms)
+     - 10.115, 10.281
+     - 9.045, 11.452
+     - 9.444, 6.892
+   * - Span over 0 C to 70 C, of the mean (%)
+     - 3.04
+     - 23.7
+     - 30.0
+   * - Period at PTAT 0 and 255, CTAT 128 (ms)
+     - 17.22, 7.32
+     - 10.31, 8.06
+     - 23.58, 4.05
+   * - Period at CTAT 0 and 255, PTAT 128 (ms)
+     - 25.35, 6.45
+     - 73.89, 4.84
+     - 9.27, 5.49
+   * - PTAT one-LSB step at codes 1 and 255 (%)
+     - 0.531, 0.226
+     - 0.109, 0.086
+     - 1.863, 0.326
+   * - CTAT one-LSB step at codes 1 and 255 (%)
+     - 1.150, 0.293
+     - 5.602, 0.368
+     - 0.270, 0.160
+
+The period falls at every code step of both arrays at every corner, and at
+code 128 each sweep gives the bench's own model period. The spans at
+ss_cold and ff_hot belong to the untrimmed default code, whose PTAT share
+does not cancel the temperature slope of the CTAT current there.

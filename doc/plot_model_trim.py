@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib import ticker
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -30,8 +31,12 @@ def main(folder, png):
             axes[1, column].plot(codes[1:], [float(row["step_pct"]) for row in rows[1:]], linewidth=1, label=corner)
     for column, (array, other) in enumerate((("PTAT", "CTAT"), ("CTAT", "PTAT"))):
         axes[0, column].set_title(f"{array} code, {other} at 128", fontsize=10)
-        axes[0, column].set_yscale("log")
-        axes[1, column].set_yscale("log")
+        for row in (0, 1):
+            axis = axes[row, column]
+            axis.set_yscale("log")
+            axis.yaxis.set_major_locator(ticker.LogLocator(subs=(1, 2, 5)))
+            axis.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+            axis.yaxis.set_minor_formatter(ticker.NullFormatter())
         axes[1, column].set_xlabel("code")
     axes[0, 0].set_ylabel("period (ms)")
     axes[1, 0].set_ylabel("one-LSB step (%)")

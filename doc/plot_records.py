@@ -29,7 +29,7 @@ def read_record(path):
 def caption(found, command):
     commits = sorted({record.source.split(", ")[1] for record in found.values()})
     missing = [corner for corner in CORNERS if corner not in found]
-    text = f"`{command}`, {' and '.join(commits) if commits else 'no record'}"
+    text = f"{command} on {' and '.join(commits) if commits else 'no record'}"
     if missing:
         text += f"; no record at {', '.join(missing)}"
-    return text
+    return text + " (drawn by doc/plot_*.py from build/records)"
