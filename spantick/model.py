@@ -98,8 +98,9 @@ def probe_body(cn_voltage, q_voltage, width, length):
     return f"""
 vdd   vdd 0 {{vdd}}
 {pins(*DEFAULT)}
-xtop  vdd 0 {PIN_LIST} tick spantick
+xtop  vdd 0 {PIN_LIST} tick ready spantick
 ctick tick 0 50f
+cready ready 0 50f
 vprobe_cn   xtop.cn 0 dc {cn_voltage} ac 0
 vprobe_hold xtop.xring.xstage1.q 0 dc {cn_voltage}
 vprobe_trip xtop.xring.xstage1.trip 0 dc 0
@@ -300,6 +301,7 @@ vpor  por_b 0 pwl(0 0 1u 0 1.1u {{vdd}})
 nmodel vdd 0 {PIN_LIST} load por_b tick spantick_model
 {parameters.card()}
 ctick tick 0 50f
+cready ready 0 50f
 .control
 {osdi}tran 1u {stop} 0 {MODEL_STEP}
 write model_data.raw v(tick)
