@@ -202,7 +202,11 @@ power-on default and the reset of the ring. The model bench
 (benches/model.py) takes the unit currents, C_L, C_CN, V_TRIP and t_HAND
 from block benches at the corner of its run, runs the transistor ring at
 the default code beside the model, and prints model.period_error_pct,
-judged by the model_agreement row of section 6.
+judged by the model_agreement row of section 6. The model's parameters
+at each corner and the attempts behind them are in design notes 10.2 to
+10.4. A period record over 0 °C to 70 °C and a sweep of every code of each
+array use the model alone (`make model_temperature`, `make model_trim`,
+design note 10.6).
 
 9. Logic
 ========
@@ -234,31 +238,40 @@ and trim_seq are not part of the drawn core. trim_seq's own block is
 11. Typical characteristics
 ===========================
 
-The curves below name the run that made them.
+Each curve below names the run that made it and the netlist behind it.
+
+.. figure:: trimmed_temperature.png
+   :width: 60 %
+
+   Trimmed period at 0 °C, 27 °C and 70 °C at each corner, from the trim
+   bench on the extracted core in the CI run of ea7dc44
+   (doc/plot_trimmed_temperature.py). The trim search gives no codes at
+   ss_cold.
 
 .. figure:: model_temperature.png
    :width: 70 %
 
-   Period against temperature after trim at each corner, from the model
-   (doc/plot_model_temperature.py).
+   Period against temperature at the default code 128/128 at each corner,
+   from the model (make model_temperature on ed9fa56,
+   doc/plot_model_temperature.py).
 
 .. figure:: supply_tt.png
    :width: 60 %
 
    Trimmed period against supply at tt, 27 °C, from the trim bench on the
-   extracted core (doc/plot_supply.py).
+   extracted core in the CI run of ea7dc44 (doc/plot_supply.py).
 
 .. figure:: model_trim.png
    :width: 70 %
 
-   Period and one-LSB step over all codes of each array, from the model
-   (doc/plot_model_trim.py).
+   Period and one-LSB step over every code of each array, the other at
+   128, from the model (make model_trim on ed9fa56, doc/plot_model_trim.py).
 
 .. figure:: startup_tt.png
    :width: 60 %
 
    First periods after a 10 µs supply ramp at tt, from the startup bench
-   on the extracted core (doc/plot_startup.py).
+   on the extracted core in the CI run of ea7dc44 (doc/plot_startup.py).
 
 12. Open items
 ==============

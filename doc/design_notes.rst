@@ -1440,7 +1440,7 @@ wider drain adds 70 fF at Q. The model bench at ff_hot then reads C_L of
 that entered C_L with l=4.7u stopped the ring bench at tt with "timestep
 too small" at 0.48 ms, so it gave no failing figure and was dropped.
 
-8.6 Records. Two records outside CI run the model alone at each corner,
+10.6 Records. Two records outside CI run the model alone at each corner,
 with its parameters from the same block benches (`make model_temperature`
 and `make model_trim` on ed9fa56, signoff/model_records.toml). The
 temperature record runs the default code 128/128, because the trimmed codes

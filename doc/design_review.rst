@@ -442,4 +442,15 @@ circuit and around the model. The table below lists what that showed.
        draw 0.6 nA to 0.9 nA.
      - logic_cells (record outside CI); listed in signoff/pending
        (trim_seq_ff_hot)
+   * - L5
+     - The stage ramp bench solves its operating point with cn near vdd
+       (1.01 V at ff_hot), so the charge of cn lifts Q past the trip when
+       stage 1 starts, and the effective trip point reads 322 mV at
+       ff_hot, 70 °C against 204 mV in the ring.
+     - serious
+     - The model bench holds cn at vss until stage 1 starts in its own copy
+       of the deck (design note 10.3). The stage ramp bench itself, whose
+       figure the trim search's first prediction takes, is not changed yet.
+     - model (model_agreement at every corner); listed in signoff/pending
+       (stage_ramp_charge_dump)
 
