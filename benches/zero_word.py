@@ -21,7 +21,7 @@ SETTINGS = [("50u", None), ("20u", 1), ("5u", 1)]
 MAY_FAIL = ["start1", "start2", "start3", "start4", "start5", "load_rise", "arrival", "ready_after",
             "load_early", "ready_early"]
 FIGURES = ["failures", "checks", "default_period_ms", "zero_word_period_ms", "word_period_ms",
-           "steady_word_period_ms", "word_after_start_ms", "load_delay_us"]
+           "word_after_start_ms", "load_delay_us"]
 
 
 def body(step, trtol):
@@ -54,6 +54,8 @@ def measure():
     if missing:
         raise MeasurementError(f"zero_word run printed no {', '.join(missing)}")
     figures = {figure: result.values[figure] for figure in FIGURES}
+    if "steady_word_period_ms" in result.values:
+        figures["steady_word_period_ms"] = result.values["steady_word_period_ms"]
     figures["retries"] = retries
     return figures
 

@@ -118,12 +118,48 @@ if arrival < 0
   let failures = failures + 1
 end
 
+* The word arrives at a fixed time, which falls in a different period at
+* each corner, so the checks count from the first start of stage 1 after it.
+let last_zero = -1
+let next_start = -1
+let after_next = -1
+let third = -1
+if start5 > arrival
+  let last_zero = start4
+  let next_start = start5
+end
+if start4 > arrival
+  let last_zero = start3
+  let next_start = start4
+  let after_next = start5
+end
+if start3 > arrival
+  let last_zero = start2
+  let next_start = start3
+  let after_next = start4
+  let third = start5
+end
+if start2 > arrival
+  let last_zero = start1
+  let next_start = start2
+  let after_next = start3
+  let third = start4
+end
+if start1 > arrival
+  echo "zero_word check: the word arrived before two periods had passed"
+  let failures = failures + 1
+end
+if after_next < 0
+  echo "zero_word check: no whole period ran under the word"
+  let failures = failures + 1
+end
+
 * no load and no ready under the zero word
-let early_end = start3 - 1u
+let early_end = next_start - 1u
 let checks = checks + 1
 meas tran load_early max v(xtop.load) from=100u to=$&early_end
 if load_early > $half
-  echo "zero_word check: load rose before the third start of stage 1"
+  echo "zero_word check: load rose before the first start of stage 1 after the word"
   let failures = failures + 1
 end
 let checks = checks + 1
@@ -133,10 +169,10 @@ if ready_early > $half
   let failures = failures + 1
 end
 
-* the word, arrived within stage 1, is loaded at the next start of stage 1
+* the word, arrived within a period, is loaded at the next start of stage 1
 let checks = checks + 1
-let load_delay_us = (load_rise - start3) * 1e6
-if load_rise < start3
+let load_delay_us = (load_rise - next_start) * 1e6
+if load_rise < next_start
   echo "zero_word check: the word was loaded before the next start of stage 1"
   let failures = failures + 1
 end
@@ -145,23 +181,26 @@ if load_delay_us > 10
   let failures = failures + 1
 end
 let checks = checks + 1
-let ready_at = start3 + 20u
+let ready_at = next_start + 20u
 meas tran ready_after find v(ready) at=$&ready_at
 if ready_after < $half
   echo "zero_word check: ready was low after the load"
   let failures = failures + 1
 end
 
-* periods under the default code and under the word
+* periods under the default code and under the word; the second period
+* under the word is printed only where the run reached its end
 let default_ms = (start2 - start1) * 1e3
-let zero_ms = (start3 - start2) * 1e3
-let word_ms = (start4 - start3) * 1e3
-let steady_ms = (start5 - start4) * 1e3
-let word_at_ms = (arrival - start2) * 1e3
+let zero_ms = (next_start - last_zero) * 1e3
+let word_ms = (after_next - next_start) * 1e3
+let word_at_ms = (arrival - last_zero) * 1e3
 echo "default_period_ms = $&default_ms"
 echo "zero_word_period_ms = $&zero_ms"
 echo "word_period_ms = $&word_ms"
-echo "steady_word_period_ms = $&steady_ms"
+if third > 0
+  let steady_ms = (third - after_next) * 1e3
+  echo "steady_word_period_ms = $&steady_ms"
+end
 echo "word_after_start_ms = $&word_at_ms"
 echo "load_delay_us = $&load_delay_us"
 echo "checks = $&checks"
