@@ -272,6 +272,8 @@ Each curve below names the run that made it and the netlist behind it.
 
    First periods after a 10 µs supply ramp at tt, from the startup bench
    on the extracted core in the CI run of ea7dc44 (doc/plot_startup.py).
+   The run that ran through had 50 fF on every node, so it gives no
+   judged figure.
 
 12. Open items
 ==============

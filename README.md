@@ -54,58 +54,42 @@ The top level, spice/spantick.sp, has the following ports.
 ## 3. Results
 
 The figures below were taken by `signoff run signoff/spantick.toml` in the
-CI run of commit b602468 (`.ci/run` on a clean clone, 8 cores, 1,461 s in
-all, exit 0). Every bench that instantiates bias simulates the drawn
-core's extraction, marked "extracted". The stages, por and driver are
-schematics in every run. The benches marked "schematic" run on the
-schematics of the core's leaf cells (design note 6.6). Every row of the
-specification and of the design review is listed in signoff/spantick.toml,
-and every unmet row, with its reason, in signoff/pending. A dash marks a
-corner where the run stopped and gave no value.
+CI run of commit ea7dc44 (`.ci/run` on a clean clone, 8 cores, 3,462 s in
+all, exit 0, both configurations SIGNOFF OPEN). Every bench that
+instantiates bias simulates the drawn core's extraction, and every
+whole-circuit run includes trim_seq's placed netlist. A dash marks a corner
+where the run stopped or gave no value. Every row at each corner, with its
+source netlist, is in section 6 of the datasheet, and every unmet row, with
+its reason, in signoff/pending.
 
-| Figure                                       | tt      | ss_cold | ff_hot  | Limit         | Bench        | Core      |
-|----------------------------------------------|---------|---------|---------|---------------|--------------|-----------|
-| Period at the default code 128/128 (ms)      | 10.26   | -       | 6.83    | 5 to 20       | ring         | extracted |
-| Period after trim, 27 C, 1.2 V (ms)          | 10.02   | -       | 9.99    | 9.9 to 10.1   | trim         | extracted |
-| Trimmed codes PTAT / CTAT                    | 155/115 | -       | 109/126 |               | trim         | extracted |
-| Period over 0 C to 70 C (%)                  | 3.90    | -       | 23.3    | 4             | trim         | extracted |
-| Period from 1.1 V to 1.3 V (%)               | 0.45    |         |         | 2 (tt)        | trim         | extracted |
-| Supply current after trim (nA)               | 6.71    |         | 13.1    | 8 (tt)        | trim         | extracted |
-| Largest one-LSB step (%)                     | 0.60    | -       | 0.76    | 1.5           | trim         | extracted |
-| Code headroom (%)                            | 64.5    | -       | 102.4   | 24            | trim         | extracted |
-| Third period after a 10 us ramp (%)          | 40.7 (with cshunt) | - | -     | 10            | startup      | extracted |
-| Untrimmed period sigma over mean, 30 samples | 0.085   |         |         | 0.08 (tt)     | mismatch     | extracted |
-| Reference loop return ratio                  | 0.69    | 0.66    | 0.71    | 0.9           | ref_loop     | schematic |
-| Reference settling after a 10 us ramp (ms)   | 2.02    | 24.8    | 1.36    | 5             | ref_start    | extracted |
-| Reference settling after a 100 ms ramp (ms)  | 0       | never   | 0       | 5             | ref_slow     | extracted |
-| Reference from the zero-current state (ms)   | 13.1    | never   | 1.29    | 5             | ref_zero     | extracted |
-| Start-up drive over zero-state leakage, worst of 30 | 22,637 | 159,721 | 2,055 | 10      | start_margin | schematic |
-| Reference settling, worst of 30 samples (ms) | 2.53    |         |         | 5 (tt)        | ref_start    | extracted |
-| Reference current span, 1.1 V to 1.3 V (%)   | 0.04    | 0.02    | 0.43    | 0.6           | ref_dc       | extracted |
-| CTAT current span, 1.1 V to 1.3 V (%)        | 0.12    | 0.06    | 0.74    | 0.3           | ref_dc       | extracted |
-| Start-up residual current (pA)               |         |         | 0.11    | 2             | ref_dc       | extracted |
-| Array output at code 0 (LSB)                 |         |         | 0.028   | 0.1           | array        | schematic |
-| Unit V_SD at full code (mV)                  | 840     | 586     | 1,060   | 100           | array        | schematic |
-| Carry step, mean plus 3 sigma of 30 (%)      | 0.94    |         |         | 1.5           | carry        | schematic |
-| Charge of a code change 127 to 128 (fC)      | 59.3    |         |         | 100           | code_charge  | schematic |
-| Hold switch off current at V_TRIP (pA)       |         |         | 0.13    | 5             | hold_leak    | extracted |
-| Hand-offs over three periods, token outputs  | 27      | -       | 27      | 27            | handoff      | extracted |
-| Two-token recovery (periods)                 | 0.25    | -       | 0.29    | 1             | recovery     | extracted |
-| Accepted time points of one ring period      | 3,100   | -       | 2,883   | 1,500         | ring         | extracted |
-| Effective trip point (mV)                    | 333     | 414     | 320     | recorded      | stage_ramp   | extracted |
+| Figure                                        | tt     | ss_cold | ff_hot | Limit       | Bench       |
+|-----------------------------------------------|--------|---------|--------|-------------|-------------|
+| Period at the default code 128/128 (ms)       | 10.27  | -       | 6.85   | 5 to 20     | ring        |
+| Period after trim, 27 C, 1.2 V (ms)           | 10.01  | -       | 9.99   | 9.9 to 10.1 | trim        |
+| Trimmed codes PTAT / CTAT                     | 151/118 | -      | 111/123 |            | trim        |
+| Period over 0 C to 70 C after trim (%)        | 3.23   | -       | 23.5   | 4           | trim        |
+| Period from 1.1 V to 1.3 V (%)                | 0.44   |         |        | 2 (tt)      | trim        |
+| Supply current after trim, with trim_seq (nA) | 7.69   |         | 20.1   | 8 (tt)      | trim        |
+| Largest one-LSB step (%)                      | 0.60   | -       | 0.76   | 1.5         | trim        |
+| Code headroom (%)                             | 68.9   | -       | 107.3  | 24          | trim        |
+| Model period against the transistors (%)      | 0.002  | 0.033   | 0.94   | 3           | model       |
+| Reference settling after a 10 us ramp (ms)    | 2.02   | 24.8    | 1.36   | 5           | ref_start   |
+| Logic bench failures                          | 0      |         |        | 0           | logic_bench |
+| Unknown outputs after reset                   | 0      |         |        | 0           | logic_reset |
+| trim_seq violations, setup / hold slack (ns)  | 0, 599.2 / 0.036 |  |     | 0, 0 / 0    | logic_flow  |
+| trim_seq leakage, every placed instance (nA)  | 0.78   |         |        | 1.3         | logic_flow  |
 
-The settling times are taken against the running current of a separate
-operating point, and 0 ms means that the reference was within 5 % before
-the supply was full. The startup figure comes from a run with 50 fF on
-every node and is not judged as met. The charging node of the drawn core
-carries 374 fF and 394 fF of wiring on the drains of the two largest bits,
-so the code-change charge on the drawn core is estimated at about 0.32 pC,
-against the 59.3 fC of the schematic array (design note 6.10). At ss_cold
-the whole-circuit runs still stop with "timestep too small" at a hand-off,
-where a NAND latch flips within one time step (design note 3.23). The trim
-search stops at ss_cold because the CTAT unit needs codes beyond 255 there,
-and at ff_hot it finds codes but misses the temperature row (design notes
-4.6, 4.7 and 7.1).
+The zero-word run (pins at zero for two periods after por, then the word
+155/115) read no failed check at tt, with the first period under the new
+word at 9.02 ms and the next at 9.97 ms. At ff_hot the bench of ea7dc44
+counted two failures, because the word arrived in a later period there
+than its checks assumed. The checks now count from the first start of
+stage 1 after the word (a589ac6), and a run of that bench at ff_hot alone
+read no failure (`signoff sim signoff/spantick.toml zero_word --corner
+ff_hot`). The startup figure (49.1 % at tt) comes from a run with 50 fF on
+every node and is not judged as met. At ss_cold the whole-circuit runs stop
+with "timestep too small" at a hand-off, and the trim search needs codes
+beyond 255 there (design note 7.1).
 
 The drawn bias core is judged by signoff/spantick_bias.toml on its
 extraction in the same CI run: DRC 0 errors, LVS match, the layout fault
