@@ -8,6 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from spantick import bench
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "trim_seq.sv", ROOT / "tests" / "logic" / "trim_seq_reset_tb.sv"]
 
@@ -49,15 +53,5 @@ def measure():
     return {"unknown_outputs": figure("unknown_outputs", output), "samples": samples}
 
 
-def main():
-    try:
-        figures = measure()
-    except (ResetTestError, OSError) as error:
-        print(f"{type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-
-
 if __name__ == "__main__":
-    main()
+    bench.main(measure, errors=(ResetTestError, OSError))

@@ -1234,6 +1234,21 @@ cut of the bench set start_reset before including ring_start.inc, whose
 own default then won, so the latches took the zero word in the operating
 point and stage 1 ran for 28 ms until the word arrived.
 
+9.9 Pins and includes of the whole-circuit decks. The start pin that holds
+load high was first written as i = {1 - start_reset} * (...). ngspice puts
+the text of the braces into a B source's expression without parentheses,
+so the source read 1 - start_reset * (...), a constant 1 A, and load sat
+at -5.6 V in the operating point while the ring never started. The factor
+is now (1 - {start_reset}). trim_seq's netlist was first included from
+spice/spantick.sp by a path relative to the project's root. ngspice looks
+for a nested include in its working folder and beside the including file,
+so the command benches, which run ngspice in their own folders, would not
+have found it. Each whole-circuit deck now includes it, and so does the
+trim search's deck (spantick/search.py, LEVELS). The first CI attempt on
+this branch then stopped in pytest, whose search decks include the
+netlist, because `make test` did not build it. The test target now
+depends on `make logic`.
+
 10. Period model
 ================
 

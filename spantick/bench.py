@@ -25,11 +25,14 @@ def includes():
     return "\n".join(lines) + "\n"
 
 
-def main(measure):
-    """Print the figures of measure() as "name = value", exit 1 on a failure."""
+def main(measure, errors=()):
+    """Print the figures of measure() as "name = value", exit 1 on a failure.
+
+    errors adds the exception types of a bench's own tools to those caught.
+    """
     try:
         figures = measure()
-    except (SimulationError, MeasurementError, RawFileError) as error:
+    except (SimulationError, MeasurementError, RawFileError, *errors) as error:
         print(f"{type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -55,9 +55,12 @@ The top level, spice/spantick.sp, has the following ports.
 
 The figures below were taken by `signoff run signoff/spantick.toml` in the
 CI run of commit ea7dc44 (`.ci/run` on a clean clone, 8 cores, 3,462 s in
-all, exit 0, both configurations SIGNOFF OPEN). Every bench that
-instantiates bias simulates the drawn core's extraction, and every
-whole-circuit run includes trim_seq's placed netlist. A dash marks a corner
+all, exit 0, both configurations SIGNOFF OPEN). The ring, trim, model
+and ref_start figures are transistor runs on the drawn core's extraction
+(the stages, por and driver as schematics), and every whole-circuit run
+includes trim_seq's placed netlist. The model row compares spantick_va
+with that extraction, the logic bench runs trim_seq's RTL around the
+model, and logic_flow reads the placed netlist. A dash marks a corner
 where the run stopped or gave no value. Every row at each corner, with its
 source netlist, is in section 6 of the datasheet, and every unmet row, with
 its reason, in signoff/pending.
