@@ -42,50 +42,46 @@ rc6 ctat6 0 10k
 rc7 ctat7 high 10k
 
 * ---------------------------------------------------------------------------
-* Blocks as in the top level
+* Top level with a supply pin of each block
 * ---------------------------------------------------------------------------
 
-xbias vdd_bias 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
+* The blocks and wire loads of spice/spantick.sp, with the names that the
+* start state of the ring runs pins.
+.subckt idle_top vdd_bias vdd_ring vdd_por vdd_driver vdd_logic vss
++ ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick ready
+xbias vdd_bias vss ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
 + ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 load por_b cn vbp bias
-xring   vdd_ring   0 cn vbp por_b token1 ring
-xpor    vdd_por    0 vbp por_b por
-xdriver vdd_driver 0 token1 tick driver
-xlogic  vdd_logic  0 por_b tick ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
+xring   vdd_ring   vss cn vbp por_b token1 ring
+xpor    vdd_por    vss vbp por_b por
+xdriver vdd_driver vss token1 tick driver
+xlogic  vdd_logic  vss por_b tick ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
 + ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 load ready trim_seq
+ccn     cn     vss 40f
+cvbp    vbp    vss 40f
+cpor_b  por_b  vss 20f
+ctoken1 token1 vss 5f
+ctick   tick   vss 10f
+cload   load   vss 20f
+cready  ready  vss 10f
+.ends idle_top
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-ccn     cn     0 40f
-cvbp    vbp    0 40f
-cpor_b  por_b  0 20f
-ctoken1 token1 0 5f
-ctick   tick   0 10f
-cload   load   0 20f
-cready  ready  0 10f
-cpin    tick   0 50f
+xtop vdd_bias vdd_ring vdd_por vdd_driver vdd_logic 0 ptat0 ptat1 ptat2 ptat3 ptat4 ptat5 ptat6 ptat7
++ ctat0 ctat1 ctat2 ctat3 ctat4 ctat5 ctat6 ctat7 tick ready idle_top
+ctick tick 0 50f
+cready ready 0 50f
 
 * ---------------------------------------------------------------------------
 * Operating point with the token in stage 1
 * ---------------------------------------------------------------------------
-
-* Simulator options as in the ring runs (benches/ring_start.inc).
-.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
-
-* seeds of the reference loop
-.nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
-.nodeset v(xbias.vglp)={vdd - 0.4} v(xbias.vglc)={vdd - 0.4}
-.nodeset v(xbias.xref.c)={vdd}
-
-.ic v(por_b)=0
+.include benches/ring_start.inc
 
 .control
-save v(vdd) i(vamp_bias) i(vamp_ring) i(vamp_por) i(vamp_driver) i(vamp_logic) v(por_b) v(xring.xstage1.sense)
+save v(vdd) i(vamp_bias) i(vamp_ring) i(vamp_por) i(vamp_driver) i(vamp_logic) v(xtop.xring.xstage1.sense)
 
 * Stage 1 is stopped before its trip, because a hand-off inside the window
 * would add the switching charge to the idle current.
-stop when v(xring.xstage1.sense) < 0.9
+stop when v(xtop.xring.xstage1.sense) < 0.9
 tran 10u 1m 0 20u
 delete all
 
@@ -103,7 +99,6 @@ meas tran iring   avg i(vamp_ring)   from=$&tstart to=$&tend
 meas tran ipor    avg i(vamp_por)    from=$&tstart to=$&tend
 meas tran idriver avg i(vamp_driver) from=$&tstart to=$&tend
 meas tran ilogic  avg i(vamp_logic)  from=$&tstart to=$&tend
-meas tran tpor when v(por_b)=0.55 rise=1
 let idd_bias_na   = ibias * 1e9
 let idd_ring_na   = iring * 1e9
 let idd_por_na    = ipor * 1e9
@@ -112,7 +107,6 @@ let idd_logic_na  = ilogic * 1e9
 let idd_total_na  = idd_bias_na + idd_ring_na + idd_por_na + idd_driver_na + idd_logic_na
 let window_start_ms = tstart * 1e3
 let window_end_ms   = tend * 1e3
-let por_release_ms  = tpor * 1e3
 echo "idd_bias_na = $&idd_bias_na"
 echo "idd_ring_na = $&idd_ring_na"
 echo "idd_por_na = $&idd_por_na"
@@ -121,7 +115,6 @@ echo "idd_logic_na = $&idd_logic_na"
 echo "idd_total_na = $&idd_total_na"
 echo "window_start_ms = $&window_start_ms"
 echo "window_end_ms = $&window_end_ms"
-echo "por_release_ms = $&por_release_ms"
 rusage all
 .endc
 

@@ -45,19 +45,18 @@ cready ready 0 50f
 .control
 save v(tick) v(vdd) v(xtop.cn) i(vdd) v(xtop.xbias.xptat_xbit7_drain) v(xtop.xbias.xctata_xbit7_drain)
 
-* A run that a hand-off stops with "timestep too small" is repeated with the
-* truncation tolerance at trtol=1 and a shorter step limit. Whether a
+* A run that a hand-off stops with "timestep too small" is repeated with a
+* shorter step limit. Whether a
 * hand-off converges with the kit's PSP model rests on rounding. The post
 * script adds up the time points and CPU seconds of every attempt.
 set done = 0
 set attempts = 0
-foreach limit 50u 20u 5u
+foreach limit 20u 5u 2u
   if $done = 0
     let attempts = $attempts + 1
     set attempts = "$&attempts"
     if $attempts > 1
       reset
-      option trtol=1
     end
     delete all
     stop when v(tick) < 0.3

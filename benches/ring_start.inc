@@ -2,13 +2,14 @@
 * ring_start.inc  operating point of the whole circuit with one token
 * ---------------------------------------------------------------------------
 
-* Every node carries 50 fF to ground and the truncation tolerance is cut to
-* trtol=3. The kit's PSP model has no voltage limiting, so a Newton step that
-* meets a switching node with little charge can run away, and ngspice then
-* retries every shorter step from the diverged values. The shunt charge and
-* the tighter tolerance keep the steps short from the onset of each hand-off,
-* while the ramps between hand-offs run at the step limit of the decks.
-.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
+* Every node carries 1 fF to ground, the truncation tolerance is cut to
+* trtol=1 and the charge tolerance to 0.1 aC. The kit's PSP model has no
+* voltage limiting, so a Newton step that meets a switching node with little
+* charge can run away, and ngspice then retries every shorter step from the
+* diverged values. Without the 1 fF a third of the runs stopped at a
+* hand-off whatever the step limit. The model bench shows what the 1 fF
+* moves the period by (shunt_effect_pct).
+.option cshunt=1f trtol=1 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 
 * ---------------------------------------------------------------------------
 * Running state of the bias core

@@ -71,9 +71,8 @@ vq xprobe.q 0 0
 * Simulator settings
 * ---------------------------------------------------------------------------
 
-* Simulator options as in the ring runs (benches/ring_start.inc), except
-* for trtol and the step limit set below.
-.option cshunt=50f trtol=3 gmin=1e-15 abstol=1e-14
+* Simulator options as in the ring runs (benches/ring_start.inc)
+.option cshunt=1f trtol=1 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 
 * seeds of the reference loop
 .nodeset v(xbias.gn)=0.15 v(xbias.gnc)=0.28 v(xbias.gp)={vdd - 0.28} v(xbias.gpc)={vdd - 0.57}
@@ -152,9 +151,6 @@ foreach t 0 70 27
 
   * ramp of stage 1
   save v(vdd) v(xstage1.q) v(tripb1) v(tokenb2) v(cn) v(xbias.xref.vr)
-  * With trtol=3 and a 20 us step the trip at ss_cold, 0 C did not
-  * converge before the steering output fell.
-  option trtol=1
   stop when v(tokenb2) < 0.3
   tran 10u 4m 0 5u
   delete all

@@ -11,22 +11,16 @@ from spantick import bench
 from spantick.ngspice import SimulationError, run
 from spantick.period import MeasurementError, crossings
 from spantick.raw import RawFileError, read_raw
-from spantick.search import PIN_LIST, STEP_LIMIT, Corner, deck, pins, trimmed_codes
+from spantick.search import PIN_LIST, STEP_LIMITS, Corner, deck, pins, trimmed_codes
 
 RAMP = 10e-6
-
-# Runs without node capacitance come first, because only they give a judged
-# figure. The ring runs' 50 fF repeats follow, and the figure names the
-# setting that it came from.
-SETTINGS = [(0, STEP_LIMIT, 3), (0, 20e-6, 1), (50e-15, STEP_LIMIT, 3), (50e-15, 20e-6, 1), (50e-15, 5e-6, 1)]
 
 PROBES = ["v(tick)", "v(xtop.por_b)", "v(xtop.cn)", "v(xtop.xbias.gp)", "v(xtop.xbias.gn)",
           "v(xtop.xbias.vglp)", "v(xtop.xbias.vglc)", "v(xtop.xbias.xref_c)"]
 
 
-def startup_body(ptat, ctat, stop, cshunt, step, trtol, raw):
+def startup_body(ptat, ctat, stop, step, raw):
     chain = "\n".join(["delete all\nstop when v(tick) < 0.3\nresume\ndelete all\nstop when v(tick) > 0.8\nresume"] * 3)
-    shunt = f"cshunt={cshunt:g} " if cshunt else ""
     probes = " ".join(PROBES)
     return f"""
 vdd   vdd 0 pwl(0 0 {RAMP} {{vdd}})
@@ -35,12 +29,11 @@ xtop  vdd 0 {PIN_LIST} tick ready spantick
 ctick tick 0 50f
 cready ready 0 50f
 
-.option {shunt}trtol=3 gmin=1e-15 abstol=1e-14
+.option cshunt=1f trtol=1 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 
 * Tick pulses once while the supply ramps, before the por places the token,
 * so the chain starts counting only after twice the ramp time.
 .control
-option trtol={trtol}
 save {probes}
 stop when v(tick) > 0.8 when time > {2 * RAMP}
 tran 10u {stop} 0 {step}
@@ -71,16 +64,16 @@ def measure():
     # por_b has loaded the pin code come first.
     stop = 10.0 * steady
     workdir = corner.workdir / "startup"
-    for retries, (cshunt, step, trtol) in enumerate(SETTINGS):
+    for retries, step in enumerate(STEP_LIMITS):
         name = "startup" if retries == 0 else f"startup_retry{retries}"
         raw = f"{name}_data.raw"
-        body = startup_body(trim.ptat, trim.ctat, stop, cshunt, step, trtol, raw)
+        body = startup_body(trim.ptat, trim.ctat, stop, step, raw)
         try:
             run(deck(corner, "start after a supply ramp", body), workdir, name)
             break
         except SimulationError as error:
             print(f"{name}: {state_at_stop(workdir / raw)}", file=sys.stderr)
-            if "timestep too small" not in str(error).lower() or retries == len(SETTINGS) - 1:
+            if "timestep too small" not in str(error).lower() or retries == len(STEP_LIMITS) - 1:
                 raise
 
     data = read_raw(workdir / raw, ["v(tick)"])
@@ -97,7 +90,6 @@ def measure():
         "steady_period_ms": steady * 1e3,
         "first_edge_ms": edges[0] * 1e3,
         "startup_retries": retries,
-        "startup_cshunt_ff": cshunt * 1e15,
     }
 
 

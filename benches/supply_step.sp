@@ -48,16 +48,15 @@ cready ready 0 50f
 save v(tick) v(vdd)
 
 * Same retries as the ring bench: a hand-off that stops the run with
-* "timestep too small" is repeated at trtol=1 with a shorter step limit.
+* "timestep too small" is repeated with a shorter step limit.
 set done = 0
 set attempts = 0
-foreach limit 50u 20u 5u
+foreach limit 20u 5u 2u
   if $done = 0
     let attempts = $attempts + 1
     set attempts = "$&attempts"
     if $attempts > 1
       reset
-      option trtol=1
     end
     delete all
     tran 10u 48m 0 $limit

@@ -15,8 +15,8 @@ from spantick.search import ROOT, Corner, deck
 
 # The checks and the circuit are those of zero_word.sp. A run that a hand-off
 # stops with "timestep too small" is repeated as a separate ngspice run with
-# trtol=1 and shorter step limits, as the ring runs of the trim search are.
-SETTINGS = [("50u", None), ("20u", 1), ("5u", 1)]
+# shorter step limits, as the ring runs of the trim search are.
+STEP_LIMITS = ["20u", "5u", "2u"]
 # measures whose failure is itself a failed check of the deck
 MAY_FAIL = ["start1", "start2", "start3", "start4", "start5", "load_rise", "arrival", "ready_after",
             "load_early", "ready_early"]
@@ -24,7 +24,7 @@ FIGURES = ["failures", "checks", "default_period_ms", "zero_word_period_ms", "wo
            "word_after_start_ms", "load_delay_us"]
 
 
-def body(step, trtol):
+def body(step):
     text = (ROOT / "benches/zero_word.sp").read_text().splitlines()[1:]
     text = [line for line in text if not re.match(r"\s*\.include\s+(spice|build)/", line, re.I)]
     text = "\n".join(text)
@@ -32,24 +32,21 @@ def body(step, trtol):
     text = text.replace(".include benches/ring_start.inc", f".include {ROOT / 'benches/ring_start.inc'}")
     if "tran 10u 60m 0 50u" not in text:
         raise MeasurementError("zero_word.sp has no transient line of the expected form")
-    text = text.replace("tran 10u 60m 0 50u", f"tran 10u 60m 0 {step}")
-    if trtol:
-        text = text.replace(".control\n", f".control\noption trtol={trtol}\n", 1)
-    return text
+    return text.replace("tran 10u 60m 0 50u", f"tran 10u 60m 0 {step}")
 
 
 def measure():
     corner = Corner.from_environment()
-    for retries, (step, trtol) in enumerate(SETTINGS):
+    for retries, step in enumerate(STEP_LIMITS):
         name = "zero_word" if retries == 0 else f"zero_word_retry{retries}"
         try:
-            result = run(deck(corner, "zero word, then the trimmed word", body(step, trtol)), corner.workdir, name,
+            result = run(deck(corner, "zero word, then the trimmed word", body(step)), corner.workdir, name,
                          may_fail=MAY_FAIL)
             break
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or retries == len(SETTINGS) - 1:
+            if "timestep too small" not in str(error).lower() or retries == len(STEP_LIMITS) - 1:
                 raise
-            print(f"{name}: stopped, repeated with a {SETTINGS[retries + 1][0]} step limit", file=sys.stderr)
+            print(f"{name}: stopped, repeated with a {STEP_LIMITS[retries + 1]} step limit", file=sys.stderr)
     missing = [figure for figure in FIGURES if figure not in result.values]
     if missing:
         raise MeasurementError(f"zero_word run printed no {', '.join(missing)}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import run
+from .ngspice import node_shunt, run
 from .period import MeasurementError, crossings
 from .raw import read_raw
 from .search import BITS, DEFAULT, PIN_LIST, ROOT, STAGES, StagePoint, deck, pins, stage_points, unit_currents
@@ -132,17 +132,12 @@ echo "c_cmim = $&c_cmim"
 """
 
 
-def node_shunt(log):
-    """Capacitance (F) that ngspice's cshunt option adds to every node, 0 without it."""
-    found = re.findall(r"Option cshunt: \d+ capacitors added with (\S+) F each", log)
-    return float(found[-1]) if found else 0.0
-
-
 def node_probes(corner, cn_voltage, q_voltage, temp=None):
     """C at Q of an idle stage, at cn and of the stage's cap_cmim alone (F), and the current into cn (A).
 
-    The ring runs put cshunt on every node, and the probes carry it as the
-    ring does. The cap_cmim figure is given without it.
+    The probes carry the capacitance that ring_start.inc puts on every node,
+    as the ring runs do, and c_shunt gives it. The cap_cmim figure is given
+    without it.
     """
     width, length = cmim_size(Path(corner.netlist).read_text())
     body = probe_body(cn_voltage, q_voltage, width, length)

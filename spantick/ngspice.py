@@ -51,6 +51,12 @@ def parse_prints(log):
     return values
 
 
+def node_shunt(log):
+    """Capacitance (F) that ngspice's cshunt option adds to every node, 0 without it."""
+    found = re.findall(r"Option cshunt: \d+ capacitors added with (\S+) F each", log)
+    return float(found[-1]) if found else 0.0
+
+
 def failures(log, may_fail=()):
     """Log lines that void a run, leaving out measures listed in may_fail."""
     allowed = {name.lower() for name in may_fail}

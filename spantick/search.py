@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .ngspice import SimulationError, run
+from .ngspice import SimulationError, node_shunt, run
 from .period import MeasurementError, crossings
 from .raw import read_raw
 
@@ -24,7 +24,7 @@ DEFAULT   = (128, 128)
 TARGET_MS = 10.0
 LOW_END   = 0.76
 COLD, ROOM, HOT = 0.0, 27.0, 70.0
-STEP_LIMIT = 50e-6
+STEP_LIMITS = (20e-6, 5e-6, 2e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -246,11 +246,13 @@ def codes_for_current(share, units, current):
 # Ring transients
 # ---------------------------------------------------------------------------
 
-def ring_body(ptat, ctat, stop, step=STEP_LIMIT, trtol=None):
+def ring_body(ptat, ctat, stop, step, shunt=None):
     """Whole circuit from its operating point with the token in stage 1.
 
     The run stops at the second end of stage 1, so it covers one period and
-    one stage.
+    one stage. shunt (F) replaces the capacitance that ring_start.inc puts
+    on every node. ngspice takes the first cshunt option of a deck and warns
+    of the second, so the replacement comes ahead of the include.
     """
     return f"""
 vdd   vdd 0 {{vdd}}
@@ -258,9 +260,9 @@ vdd   vdd 0 {{vdd}}
 xtop  vdd 0 {PIN_LIST} tick ready spantick
 ctick tick 0 50f
 cready ready 0 50f
+{f".option cshunt={shunt:g}" if shunt else ""}
 .include {ROOT / "benches/ring_start.inc"}
 .control
-{f"option trtol={trtol}" if trtol else ""}
 save v(tick) v(xtop.cn) i(vdd)
 stop when v(tick) < 0.3
 tran 10u {stop} 0 {step}
@@ -281,26 +283,28 @@ class RingRun:
     supply_current: float
     cn_peak: float
     retries: int = 0
+    shunt: float = 0.0
 
 
-def ring_period(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring"):
+def ring_period(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring", shunt=None):
     """Period (s) between two ends of stage 1, and the supply current averaged over it.
 
-    A run that stops with "timestep too small" is repeated with trtol=1 and
-    a 20 us step limit, and then with a 5 us limit, as the ring bench does.
+    A run that stops with "timestep too small" is repeated with a 5 us
+    step limit, and then with a 2 us limit, as the ring bench does.
     Whether a hand-off converges with the kit's PSP model rests on rounding.
+    The capacitance that the run put on every node is read from its log.
     """
     workdir = corner.workdir / name
     supply = float(corner.vdd if vdd is None else vdd)
     title = f"ring at codes {ptat} and {ctat}"
-    settings = [(STEP_LIMIT, None), (20e-6, 1), (5e-6, 1)]
-    for retries, (step, trtol) in enumerate(settings):
-        body = ring_body(ptat, ctat, 4 * expected, step=step, trtol=trtol)
+    for retries, step in enumerate(STEP_LIMITS):
+        body = ring_body(ptat, ctat, 4 * expected, step, shunt)
         try:
-            run(deck(corner, title, body, temp=temp, vdd=vdd), workdir, name if retries == 0 else f"{name}_retry{retries}")
+            result = run(deck(corner, title, body, temp=temp, vdd=vdd), workdir,
+                         name if retries == 0 else f"{name}_retry{retries}")
             break
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or retries == len(settings) - 1:
+            if "timestep too small" not in str(error).lower() or retries == len(STEP_LIMITS) - 1:
                 raise
     data = read_raw(workdir / "ring_data.raw", ["v(tick)", "v(xtop.cn)", "i(vdd)"])
     time, tick = data["time"], data["v(tick)"]
@@ -310,7 +314,8 @@ def ring_period(corner, ptat, ctat, expected, temp=None, vdd=None, name="ring"):
     first, second = edges[0], edges[1]
     window = (time >= first) & (time <= second)
     current = -np.trapezoid(data["i(vdd)"][window], time[window]) / (second - first)
-    return RingRun(second - first, float(current), float(np.max(data["v(xtop.cn)"][window])), retries)
+    return RingRun(second - first, float(current), float(np.max(data["v(xtop.cn)"][window])), retries,
+                   node_shunt(result.log))
 
 
 # ---------------------------------------------------------------------------

@@ -123,11 +123,6 @@ def test_cmim_size_fails_on_a_wrong_stage(netlist):
         model.cmim_size(netlist)
 
 
-def test_node_shunt_from_the_log():
-    assert model.node_shunt("Option cshunt: 4107 capacitors added with 5e-14 F each\n") == 5e-14
-    assert model.node_shunt("Circuit: ring\n") == 0.0
-
-
 # ---------------------------------------------------------------------------
 # The compiled model in ngspice
 # ---------------------------------------------------------------------------

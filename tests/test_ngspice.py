@@ -5,7 +5,7 @@
 import pytest
 
 from spantick import bench
-from spantick.ngspice import SimulationError, parse_prints, run
+from spantick.ngspice import SimulationError, node_shunt, parse_prints, run
 from spantick.period import period
 from spantick.raw import read_raw
 
@@ -87,3 +87,8 @@ def test_bench_exits_1_on_a_failed_run(tmp_path, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert "SimulationError" in output.err and "unknown subckt" in output.err
+
+
+def test_node_shunt_from_the_log():
+    assert node_shunt("Option cshunt: 4107 capacitors added with 5e-14 F each\n") == 5e-14
+    assert node_shunt("Circuit: ring\n") == 0.0

@@ -2,11 +2,13 @@
 # test_search.py  repeat of a stopped ring run and code choice
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from spantick import search
-from spantick.ngspice import SimulationError
+from spantick.ngspice import Result, SimulationError
 
 PERIOD = 10e-3
 
@@ -57,19 +59,20 @@ def ring_waveform(names):
 
 @pytest.fixture
 def runs(monkeypatch):
-    """Records the trtol and step limit of each ring deck and fails the first ones with the given message."""
+    """Records the step limit of each ring deck and fails the first ones with the given message."""
     calls = []
 
     def fake_run(deck_text, workdir, name, **options):
         lines = deck_text.splitlines()
         step = next(line.split()[-1] for line in lines if line.startswith("tran "))
-        trtol = next((line.split("=")[-1] for line in lines if line.startswith("option trtol=")), "")
-        calls.append((name, trtol, float(step)))
+        calls.append((name, float(step)))
         if len(calls) <= fake_run.failures:
             raise SimulationError(fake_run.message)
+        return Result(Path(name), fake_run.log, None)
 
     fake_run.message = ""
     fake_run.failures = 0
+    fake_run.log = "Circuit: ring\n"
     monkeypatch.setattr(search, "run", fake_run)
     monkeypatch.setattr(search, "read_raw", lambda path, names: ring_waveform(names))
     return calls, fake_run
@@ -79,7 +82,6 @@ def test_clean_run_is_not_repeated(tmp_path, runs):
     calls, _ = runs
     result = search.ring_period(corner(tmp_path), 128, 128, PERIOD)
     assert [call[0] for call in calls] == ["ring"]
-    assert calls[0][1] == ""
     assert result.retries == 0
     assert result.period == pytest.approx(PERIOD, rel=1e-3)
     assert result.supply_current == pytest.approx(8e-9, rel=2e-3)
@@ -91,8 +93,7 @@ def test_timestep_stop_repeats_with_shorter_steps(tmp_path, runs):
     fake_run.failures = 2
     result = search.ring_period(corner(tmp_path), 128, 128, PERIOD)
     assert [call[0] for call in calls] == ["ring", "ring_retry1", "ring_retry2"]
-    assert [call[1] for call in calls] == ["", "1", "1"]
-    assert calls[0][2] > calls[1][2] > calls[2][2]
+    assert calls[0][1] > calls[1][1] > calls[2][1]
     assert result.retries == 2
 
 
@@ -103,6 +104,21 @@ def test_third_timestep_stop_fails(tmp_path, runs):
     with pytest.raises(SimulationError, match="Timestep too small"):
         search.ring_period(corner(tmp_path), 128, 128, PERIOD)
     assert len(calls) == 3
+
+
+def test_node_shunt_is_read_from_the_log(tmp_path, runs):
+    _, fake_run = runs
+    assert search.ring_period(corner(tmp_path), 128, 128, PERIOD).shunt == 0.0
+    fake_run.log = "Option cshunt: 4107 capacitors added with 1e-15 F each\n"
+    assert search.ring_period(corner(tmp_path), 128, 128, PERIOD).shunt == 1e-15
+
+
+def test_shunt_of_a_ring_comes_ahead_of_the_start_state():
+    lines = search.ring_body(128, 128, 40e-3, 20e-6, shunt=2e-15).splitlines()
+    option = lines.index(".option cshunt=2e-15")
+    start = next(index for index, line in enumerate(lines) if line.endswith("ring_start.inc"))
+    assert option < start
+    assert not any("cshunt" in line for line in search.ring_body(128, 128, 40e-3, 20e-6).splitlines())
 
 
 def test_other_failure_is_not_repeated(tmp_path, runs):

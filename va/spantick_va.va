@@ -44,14 +44,14 @@ module spantick_va(vdd, vss, ptat0, ptat1, ptat2, ptat3, ptat4, ptat5, ptat6, pt
     // Parameters
     // ------------------------------------------------------------------------
 
-    // The defaults are the model bench's figures at tt, 10.26 ms at 128/128.
+    // The defaults are the model bench's figures at tt, 9.79 ms at 128/128.
     parameter real i_ptat_unit = 3.10e-12 from (0:inf); // PTAT unit current (A)
     parameter real i_ctat_unit = 4.56e-12 from [0:inf); // CTAT unit current (A)
-    parameter real i_leak      = 0.0;                   // current into cn beside the arrays' (A)
-    parameter real c_l         = 3.42e-12 from (0:inf); // stage capacitance at Q (F)
-    parameter real c_cn        = 1.50e-12 from (0:inf); // charging node capacitance (F)
-    parameter real v_trip      = 0.327   from (0:inf);  // effective trip point of Q (V)
-    parameter real t_hand      = 50e-9   from (0:inf);  // trip to next stage charging (s)
+    parameter real i_leak      = 0.33e-12;              // current into cn beside the arrays' (A)
+    parameter real c_l         = 3.32e-12 from (0:inf); // stage capacitance at Q (F)
+    parameter real c_cn        = 0.94e-12 from (0:inf); // charging node capacitance (F)
+    parameter real v_trip      = 0.321   from (0:inf);  // effective trip point of Q (V)
+    parameter real t_hand      = 5e-9    from (0:inf);  // trip to next stage charging (s)
     parameter real w_trip      = 1e-3    from (0:inf);  // width of the trip threshold (V)
     parameter real v_headroom  = 0.1     from [0:inf);  // array headroom below vdd (V)
     parameter real r_steer     = 1e6     from (0:inf);  // steering switch on resistance (Ohm)
