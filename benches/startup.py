@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from spantick import bench
 from spantick.ngspice import SimulationError, run
-from spantick.period import MeasurementError, crossings
+from spantick.period import MeasurementError, starts_after
 from spantick.raw import RawFileError, read_raw
 from spantick.search import PIN_LIST, STEP_LIMITS, Corner, deck, pins, trimmed_codes
 
@@ -77,10 +77,11 @@ def measure():
                 raise
 
     data = read_raw(workdir / raw, ["v(tick)"])
-    edges = crossings(data["time"], data["v(tick)"], corner.vdd / 2, "rising")
-    edges = edges[edges > RAMP]
+    # A tick already high at the end of the ramp holds the por's token, and
+    # that is the first start.
+    edges = starts_after(data["time"], data["v(tick)"], corner.vdd / 2, RAMP)
     if len(edges) < 4:
-        raise MeasurementError(f"{len(edges)} rising tick edges after the ramp, need 4")
+        raise MeasurementError(f"{len(edges)} starts of stage 1 after the ramp, need 4")
     first, second, third = edges[1] - edges[0], edges[2] - edges[1], edges[3] - edges[2]
     return {
         "third_period_error_pct": 100 * abs(third / steady - 1),

@@ -29,6 +29,23 @@ def crossings(time, value, level, edge="rising"):
     return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
 
 
+def starts_after(time, value, level, moment):
+    """Times after moment at which value is first above level, then each later rising crossing.
+
+    A value already above level at moment starts there, so a stage 1 that
+    holds the token from before moment counts as one start.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or not time[0] <= moment <= time[-1]:
+        raise MeasurementError(f"waveform from {time[:1]} to {time[-1:]} s does not hold {moment:g} s")
+    rising = crossings(time, value, level, "rising")
+    rising = rising[rising > moment]
+    if np.interp(moment, time, value) > level:
+        rising = np.concatenate(([moment], rising))
+    return rising
+
+
 def periods(time, value, level, edge="rising", skip=0):
     """Whole periods between successive crossings, the first skip dropped."""
     return np.diff(crossings(time, value, level, edge))[skip:]

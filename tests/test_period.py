@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from spantick.period import MeasurementError, crossings, period, periods
+from spantick.period import MeasurementError, crossings, period, periods, starts_after
 from spantick.raw import read_raw
 
 PERIOD = 10e-3
@@ -100,3 +100,25 @@ def test_bad_edge_name_raises():
         crossings(time, value, 0.6, "rise")
     with pytest.raises(ValueError):
         period(time, value, 0.6, edge="Rising")
+
+
+# ---------------------------------------------------------------------------
+# Starts after a moment
+# ---------------------------------------------------------------------------
+
+def test_starts_after_a_low_signal_are_its_rising_edges():
+    time, value = square(1e-6, count=4)
+    starts = starts_after(time, value, 0.6, 0.35e-3)
+    assert starts == pytest.approx([0.4e-3, 10.4e-3, 20.4e-3, 30.4e-3], abs=2e-6)
+
+
+def test_signal_high_at_the_moment_starts_there():
+    time, value = square(1e-6, count=4)
+    starts = starts_after(time, value, 0.6, 1e-3)
+    assert starts == pytest.approx([1e-3, 10.4e-3, 20.4e-3, 30.4e-3], abs=2e-6)
+
+
+def test_moment_outside_the_waveform_fails():
+    time, value = square(1e-6, count=2)
+    with pytest.raises(MeasurementError):
+        starts_after(time, value, 0.6, 30e-3)
