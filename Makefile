@@ -144,13 +144,13 @@ MODEL_CORNERS := tt,ss_cold,ff_hot
 
 model_records: model_temperature model_trim
 
-model_temperature: .venv/done netlists model extracted
+model_temperature: .venv/done netlists model extracted logic
 	rm -f build/records/model_temperature_*.csv
 	@status=0; signoff sim $(MODEL_RECORDS) model_temperature --corner $(MODEL_CORNERS) \
 	  --out build/model_temperature -j 2 || status=1; \
 	$(PYTHON) doc/plot_model_temperature.py build/records doc/model_temperature.png || status=1; exit $$status
 
-model_trim: .venv/done netlists model extracted
+model_trim: .venv/done netlists model extracted logic
 	rm -f build/records/model_trim_*.csv
 	@status=0; signoff sim $(MODEL_RECORDS) model_trim --corner $(MODEL_CORNERS) \
 	  --out build/model_trim -j 2 || status=1; \
