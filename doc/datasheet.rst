@@ -172,6 +172,13 @@ review is listed below at each corner: tt (1.2 V, 27 °C), ss_cold (ss,
 not give reads "no value", and every row not met is listed with its
 reason in signoff/pending.
 
+The whole-circuit runs (ring, trim, model, handoff, recovery, zero_word,
+startup, idle) and the stage ramp put 1 fF from every node to ground
+(ngspice's cshunt) and run with trtol=1 and chgtol=1e-16, and their
+periods, codes and supply currents hold with that setting. Without it,
+runs at ff_hot and at 70 °C stop at hand-offs. The row node_shunt_effect
+gives what the 1 fF moves the period by at the default code.
+
 .. include:: characteristics.rst
 
 7. Trim procedure
@@ -191,6 +198,11 @@ circuit.
 4. Apply the word to the pins and keep it static. trim_seq loads it at the
    next start of stage 1 and raises ready.
 
+The codes 139/115 at tt and 71/184 at ff_hot are those that the trim
+search found on the simulated circuit (trim bench, CI run of 512f3a9).
+The codes of a part come from the procedure above, and the published
+codes must not be loaded in their place.
+
 8. Period model
 ===============
 
@@ -204,7 +216,7 @@ from block benches at the corner of its run, runs the transistor ring at
 the default code beside the model, and prints model.period_error_pct,
 judged by the model_agreement row of section 6. The model's parameters
 at each corner and the attempts behind them are in design notes 10.2 to
-10.4. A period record over 0 °C to 70 °C and a sweep of every code of each
+10.4 and 11. A period record over 0 °C to 70 °C and a sweep of every code of each
 array use the model alone (`make model_temperature`, `make model_trim`,
 design note 10.6).
 
@@ -244,7 +256,7 @@ Each curve below names the run that made it and the netlist behind it.
    :width: 60 %
 
    Trimmed period at 0 °C, 27 °C and 70 °C at each corner, from the trim
-   bench on the extracted core in the CI run of ea7dc44
+   bench on the extracted core in the CI run of 512f3a9
    (doc/plot_trimmed_temperature.py). The trim search gives no codes at
    ss_cold.
 
@@ -252,28 +264,28 @@ Each curve below names the run that made it and the netlist behind it.
    :width: 70 %
 
    Period against temperature at the default code 128/128 at each corner,
-   from the model (make model_temperature on ed9fa56,
+   from the model (make model_temperature on a9921e8,
    doc/plot_model_temperature.py).
 
 .. figure:: supply_tt.png
    :width: 60 %
 
    Trimmed period against supply at tt, 27 °C, from the trim bench on the
-   extracted core in the CI run of ea7dc44 (doc/plot_supply.py).
+   extracted core in the CI run of 512f3a9 (doc/plot_supply.py).
 
 .. figure:: model_trim.png
    :width: 70 %
 
    Period and one-LSB step over every code of each array, the other at
-   128, from the model (make model_trim on ed9fa56, doc/plot_model_trim.py).
+   128, from the model (make model_trim on a9921e8, doc/plot_model_trim.py).
 
 .. figure:: startup_tt.png
    :width: 60 %
 
    First periods after a 10 µs supply ramp at tt, from the startup bench
-   on the extracted core in the CI run of ea7dc44 (doc/plot_startup.py).
-   The run that ran through had 50 fF on every node, so it gives no
-   judged figure.
+   on the extracted core in the CI run of 512f3a9 (doc/plot_startup.py).
+   The third period runs 15.7 ms against a steady 10.2 ms, and the row is
+   listed in signoff/pending.
 
 12. Open items
 ==============

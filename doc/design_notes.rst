@@ -300,16 +300,18 @@ another CPU passes the two-stage case, so pass or fail rests on rounding.
 Switching off gate tunnelling in a diagnostic copy of the model parameters
 also moved the failure away, and that copy is used for no figure.
 
-The fix is a simulator setting, not a model change. Every whole-circuit and
-multi-stage run sets cshunt to 50 fF (every node gets 50 fF to ground) and
-limits the step to 1 µs. With 20 fF the run still stopped at the second
+The fix was a simulator setting, not a model change. Every whole-circuit and
+multi-stage run set cshunt to 50 fF (every node gets 50 fF to ground) and
+limited the step to 1 µs. With 20 fF the run still stopped at the second
 1-to-2 hand-off at tt and at ff_hot. With 50 fF the ring bench ran through
-one period at tt, ss_cold and ff_hot. The added capacitance is a coarse,
-pessimistic wire load on every node. It slows the starved gates, so t_HAND
-and the period hold only for this setting, and the trim search calibrates
-the period with the same setting. The stage ramp bench needs a 0.2 µs
-step, because with 1 µs and 20 fF the latch of stage 1 flipped within one
-step at the trip and the token was lost.
+one period at tt, ss_cold and ff_hot. The 50 fF was chosen because it let
+the hand-offs converge, and it is no wire load: the estimated wire loads
+are those of spice/spantick.sp, and the extracted core carries its own. It
+slowed the starved gates and added to C_L, so every period, code and
+model parameter taken with it held only for that setting (note 11.1). The
+stage ramp bench needed a 0.2 µs step, because with 1 µs and 20 fF the
+latch of stage 1 flipped within one step at the trip and the token was
+lost.
 
 3.5 CPU time of a ring period. With the 1 µs step limit a ring period costs
 about 165 s of one core at tt (ring bench, cpu_s_per_period), against 25 s
@@ -837,20 +839,23 @@ signoff/pending, and the table below names the attempts.
        started after the ramp (7.2), 74.9 % to 40.7 % at tt with cshunt.
      - gate-line slew aid at tt, and range bits at ss_cold and ff_hot,
        where the bench's own trim search stops
-   * - ring_corners, handoffs, handoffs_latch, steering_break,
-       zero_token_recovery, two_token_recovery and bit_drain_source at
-       ss_cold
+   * - handoffs and handoffs_latch at every corner (ring_corners,
+       steering_break, the recovery rows and bit_drain_source have run
+       at ss_cold since note 11.3)
      - Shunts removed, stops at 0.79 ms to 5.49 ms, gmin of 1e-13 passing
        at 7.46 ms but unjudged (3.17). Ring start from the released bias
        hold, ring bench through at 9.057 ms, handoff still stopping at
        0.532 ms (3.22). 1 pF on token2 and tokenb2, three hand-offs and a
-       stop at 2.07 ms (3.23).
+       stop at 2.07 ms (3.23). With 1 fF in place of 50 fF every corner
+       runs through, and the token outputs overlap by nanoseconds only
+       (11.4).
      - starved stage latch
    * - ring_points
      - cshunt of 20 fF and 50 fF with trtol of 1, 3, 5 and 7 and step
        limits of 20 µs and 50 µs, capacitance on the regenerating nodes
        alone, KLU, nodedamping and voltpred, best 2,780 points a period
-       with 50 fF (3.16).
+       with 50 fF (3.16). With 1 fF, 6,432 to 6,649 points a period
+       (11.2, 11.3).
      - starved stage latch
    * - ctat_span at ff_hot
      - First generator, 12 % at ff_hot (1.11). Stacked devices after the
@@ -884,10 +889,9 @@ figures is judged, because each run carried cshunt.
 
 The first periods follow the slew of the PTAT gate line, about 85 pA into
 its 17 pF, so the row waits on the gate-line slew aid and the replica
-release of por_b (line_slew_aid in signoff/pending). The steady period of
-the bench comes from a confirm run with 50 fF on every node, so even a run
-without cshunt would be compared against one with it. The bench prints the
-node capacitance of the run behind its figure as startup_cshunt_ff.
+release of por_b (line_slew_aid in signoff/pending). The bench now runs
+with the 1 fF of the other whole-circuit runs, and its steady period comes
+from a confirm run with the same setting (11.5).
 
 8. Logic bench
 ==============
@@ -1323,11 +1327,11 @@ the table below gives.
        stage 1 held low, less the arrays' own current at that voltage
    * - c_l
      - AC probe of Q of an idle stage in the whole circuit at 10 kHz, where
-       the gate lines hold still: the cap_cmim, its devices and the 50 fF of
+       the gate lines hold still: the cap_cmim, its devices and the 1 fF of
        cshunt that the ring runs put on every node
    * - c_cn
      - AC probe of cn at 10 kHz in the same deck: bit drains, wire load,
-       the steering junctions of all nine stages and their cshunt
+       the steering junctions of all nine stages and the 1 fF of cshunt
    * - v_trip, t_hand
      - the stage ramp bench with cn held at vss until stage 1 starts, its
        trip point shifted by the change of the DC trip point of a stage
@@ -1336,9 +1340,11 @@ the table below gives.
      - fixed at 1 mV, 2 ns, 10 ns, 1 MOhm, 1 MOhm and 10 kOhm
 
 The bench runs the whole circuit at the default code (ring_period of
-spantick/search.py) on one core and the block benches and the model on the
-other, and prints period_error_pct = 100 |T_model - T_transistors| /
-T_transistors with the parameters it used.
+spantick/search.py) on one core, the same circuit with 2 fF on every node
+on a second, and the block benches and the model on a third. It prints
+period_error_pct = 100 |T_model - T_transistors| / T_transistors with the
+parameters it used, and shunt_effect_pct, what the second 1 fF moved the
+period by (note 11.2).
 
 10.3 Attempts at ff_hot. The first bench met the row at tt and missed it
 by far at ff_hot (`signoff sim signoff/spantick.toml model --corner ...`
@@ -1393,7 +1399,9 @@ failed, so the DC trip shift between the two values of vbp takes its place.
 It gives 4.9 mV at ff_hot, 70 C, about two thirds of the ramp's shift.
 
 10.4 Results. The bench meets model_agreement at every corner on the runs
-of d1bf304 (ss_cold on e9a4619), as the table below gives.
+of d1bf304 (ss_cold on e9a4619), as the table below gives. Every run
+behind this table carried 50 fF on every node, and note 11.3 gives the
+figures without it.
 
 .. list-table::
    :header-rows: 1
@@ -1457,17 +1465,20 @@ too small" at 0.48 ms, so it gave no failing figure and was dropped.
 
 10.6 Records. Two records outside CI run the model alone at each corner,
 with its parameters from the same block benches (`make model_temperature`
-and `make model_trim` on ed9fa56, signoff/model_records.toml). The
-temperature record runs the default code 128/128, because the trimmed codes
-of spantick/search.py need four or more whole-circuit ring runs at each
-corner and give none at ss_cold. Its ten points from 0 C to 70 C each take
-their own unit currents, leakage, C_L and C_CN, and the trip point and
-t_HAND through the stage ramp's three temperatures. The trim record sweeps
-each array from 0 to 255 with the other at 128, at the corner's own
-temperature. The results are given in the table below, and the plots are
-doc/model_temperature.png and doc/model_trim.png (drawn by
-doc/plot_model_temperature.py and doc/plot_model_trim.py from the CSV files
-in build/records).
+and `make model_trim` on a9921e8, signoff/model_records.toml, in a clone
+whose only change was the plot that a first, failed attempt had drawn, so
+the files read a9921e8-dirty). The temperature record runs the default
+code 128/128, because the trimmed codes of spantick/search.py need four or
+more whole-circuit ring runs at each corner and give none at ss_cold. Its
+ten points from 0 C to 70 C each take their own unit currents, leakage,
+C_L and C_CN, and the trip point and t_HAND through the stage ramp's three
+temperatures. The trim record sweeps each array from 0 to 255 with the
+other at 128, at the corner's own temperature. The results are given in
+the table below, and the plots are doc/model_temperature.png and
+doc/model_trim.png (drawn by doc/plot_model_temperature.py and
+doc/plot_model_trim.py from the CSV files in build/records). The first
+attempt stopped because those targets did not build trim_seq's netlist,
+which the probe decks include, and they now depend on `make logic`.
 
 .. list-table::
    :header-rows: 1
@@ -1478,31 +1489,219 @@ in build/records).
      - ss_cold
      - ff_hot
    * - Period at 0 C and 70 C, code 128/128 (ms)
-     - 10.115, 10.281
-     - 9.045, 11.452
-     - 9.444, 6.892
+     - 9.640, 9.837
+     - 8.586, 10.955
+     - 8.971, 6.564
    * - Span over 0 C to 70 C, of the mean (%)
-     - 3.04
-     - 23.7
-     - 30.0
+     - 3.35
+     - 24.5
+     - 29.7
    * - Period at PTAT 0 and 255, CTAT 128 (ms)
-     - 17.22, 7.32
-     - 10.31, 8.06
-     - 23.58, 4.05
+     - 16.43, 6.99
+     - 9.78, 7.65
+     - 22.44, 3.86
    * - Period at CTAT 0 and 255, PTAT 128 (ms)
-     - 25.35, 6.45
-     - 73.89, 4.84
-     - 9.27, 5.49
+     - 24.19, 6.15
+     - 70.14, 4.59
+     - 8.83, 5.23
    * - PTAT one-LSB step at codes 1 and 255 (%)
-     - 0.531, 0.226
-     - 0.109, 0.086
-     - 1.863, 0.326
+     - 0.530, 0.226
+     - 0.109, 0.085
+     - 1.891, 0.326
    * - CTAT one-LSB step at codes 1 and 255 (%)
      - 1.150, 0.293
-     - 5.602, 0.368
+     - 5.603, 0.368
      - 0.270, 0.160
 
 The period falls at every code step of both arrays at every corner, and at
 code 128 each sweep gives the bench's own model period. The spans at
 ss_cold and ff_hot belong to the untrimmed default code, whose PTAT share
 does not cancel the temperature slope of the CTAT current there.
+
+11. Node shunt of the whole-circuit runs
+========================================
+
+11.1 Fifty femtofarads on every node. The 50 fF of cshunt of note 3.4
+stood in benches/ring_start.inc, the stage ramp, the idle bench and the
+startup bench, so every whole-circuit run and the stage ramp put it on
+every node, the nodes of the extracted core and of the starved trigger
+buffers included. It slowed the starved buffers, so Q tripped later, and
+it added 50 fF to C_L. The model bench took C_L, C_CN, V_TRIP and t_HAND
+from runs with it and compared the model with a ring that carried it
+too, so the two agreed (0.002 % at tt in the CI run of ea7dc44) while the
+circuit ran about 6 % faster than both. The trim search calibrated on the
+same ring runs, so its codes gave about 5 % more current than a 10 ms
+period needs. The case below shows it at tt, 1.2 V, 27 °C and the default
+code 128/128, with every block as shipped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Run
+     - Period
+   * - spantick_va at its defaults of a1d1b09 (the model bench's figures at
+       tt with the 50 fF)
+     - 10.261 ms
+   * - ring with 50 fF on every node (CI run of ea7dc44)
+     - 10.27 ms
+   * - ring with no shunt, trtol=1, chgtol=1e-16 (ring bench, 20 µs step
+       limit, on the tree of 512f3a9)
+     - 9.731 ms
+   * - ring with 1 fF on every node (the same, as committed in 512f3a9)
+     - 9.739 ms
+
+The model at its old defaults therefore stood 5.4 % off the circuit,
+against the 3 % of the model_agreement row. The fix takes every
+whole-circuit run and the stage ramp off the 50 fF (11.2), gives the
+model its parameters and the trim search its calibration from those runs,
+and gives spantick_va the model bench's new figures at tt as its
+defaults.
+
+11.2 Settings without the 50 fF. The kit's PSP model still lets Newton
+run away at a hand-off (note 3.4), and with nothing on the switching nodes
+whether a run gets through rests on rounding. The runs below were made
+with `signoff sim` on the tree of 512f3a9, trtol=1 and chgtol=1e-16
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Shunt
+     - Result
+   * - none
+     - ring bench at tt through at step limits of 50 µs, 20 µs, 5 µs and
+       2 µs (9.731 ms) and stopped at 2.18 ms with 10 µs; at ff_hot
+       stopped at 2.18 ms with 50 µs and through with 20 µs (6.468 ms); at
+       ss_cold through with 50 µs (8.515 ms). The model bench's ring at
+       ff_hot stopped at 20 µs, 5 µs and 2 µs, and the trim search's run
+       at tt, 70 °C stopped at all three. The stage ramp's operating point
+       failed at ss_cold, and so did the idle bench's at tt.
+   * - none or 1 fF, trtol=3 or 5
+     - stopped near the first hand-off (1.05 ms to 1.10 ms) at 20 µs and
+       50 µs, except 1 fF with trtol=3, which stopped at 4.29 ms with
+       50 µs and ran through with 20 µs
+   * - 0.25 fF
+     - ss_cold through (8.519 ms); ff_hot and tt, 70 °C stopped at 20 µs,
+       5 µs and 2 µs
+   * - 0.5 fF
+     - ss_cold through (8.523 ms); ff_hot through at 5 µs after a stop at
+       20 µs; tt, 70 °C through at 5 µs after a stop at 20 µs (9.764 ms)
+   * - 1 fF
+     - tt through at 50 µs, 20 µs, 10 µs, 5 µs and 2 µs (9.739 ms);
+       ff_hot through at 20 µs (6.471 ms); ss_cold through (8.531 ms); the
+       stage ramp at ss_cold and the trim search at tt through with no
+       repeat
+
+The whole-circuit runs and the stage ramp now put 1 fF on every node,
+with trtol=1, chgtol=1e-16, gmin of 1e-15 and abstol of 10 fA, and a run
+that stops is repeated with step limits of 20 µs, 5 µs and then 2 µs. A
+ring period costs about 6,500 accepted points at tt against 3,055 with
+the 50 fF, because each hand-off takes 500 to 1,000 steps below 100 ns
+(a ring run with its time points written out).
+
+The 1 fF moves the period in proportion to its size. At ss_cold the ring
+read 8.5150 ms with no shunt, 8.5188 ms with 0.25 fF, 8.5227 ms with
+0.5 fF, 8.5311 ms with 1 fF and 8.5481 ms with 2 fF, about 0.2 % a
+femtofarad, against 0.08 % at tt (9.7308 ms and 9.7389 ms) and 0.05 % at
+ff_hot (6.468 ms and 6.471 ms). The model bench therefore runs the ring a
+second time with 2 fF and prints what the second femtofarad moved the
+period by as shunt_effect_pct, judged against 0.1 % by the row
+node_shunt_effect. At ss_cold it reads about 0.2 %, so that row is listed
+in signoff/pending, and every whole-circuit figure at ss_cold carries
+that much of the shunt.
+
+11.3 Figures with the 1 fF. The CI run of 512f3a9 gave the figures below
+on the extracted core with trim_seq in the whole circuit (`.ci/run` on a
+clean clone, exit 2, because node_shunt_effect at ss_cold was not yet
+listed). Those of the CI run of ea7dc44, with the 50 fF, are given beside
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ring at 128/128 (ms), 50 fF
+     - 10.27
+     - no value
+     - 6.85
+   * - Ring at 128/128 (ms), 1 fF
+     - 9.739
+     - 8.531
+     - 6.471
+   * - Trimmed codes PTAT / CTAT, 50 fF
+     - 151/118
+     - none
+     - 111/123
+   * - Trimmed codes PTAT / CTAT, 1 fF
+     - 139/115
+     - none
+     - 71/184
+   * - Trimmed period (ms), 1 fF
+     - 9.995
+     - no value
+     - 9.990
+   * - Over 0 °C to 70 °C after trim (%), 50 fF
+     - 3.23
+     - no value
+     - 23.5
+   * - Over 0 °C to 70 °C after trim (%), 1 fF
+     - 2.22
+     - no value
+     - 18.3
+   * - From 1.1 V to 1.3 V (%), 50 fF and 1 fF
+     - 0.44, 0.072
+     -
+     -
+   * - Supply current after trim (nA), 50 fF and 1 fF
+     - 7.69, 6.19
+     -
+     - 20.1, 16.4
+   * - Model against the transistors (%), 50 fF
+     - 0.002
+     - 0.033
+     - 0.94
+   * - Model against the transistors (%), 1 fF
+     - 0.546
+     - 0.642
+     - 1.431
+
+The model's C_L fell by about 0.1 pF at each corner (3.324 pF at tt
+against 3.422 pF), C_CN by 0.56 pF (0.942 pF against 1.502 pF, the 50 fF
+of each node that the probe of cn reaches through on devices), and
+t_HAND from 50 ns to 5 ns at tt, because the starved buffers no longer
+charge the 50 fF. The hand-off, recovery, idle and zero-word runs, which
+all stopped at ss_cold before, now run through there. The model bench's
+figures at tt are the new defaults of spantick_va (9.79 ms at 128/128).
+
+11.4 Hand-offs without the 50 fF. The make-before-break of the token
+outputs and of the latch set outputs held by microseconds only because of
+the 50 fF (note 3.6: 0.6 µs and 6 µs). With 1 fF, token k and token k+1
+cross mid-supply within 0.08 µs of each other at every corner, either way
+round, so the handoffs row counts 19, 23 and 27 of 27 at tt, ss_cold and
+ff_hot and the handoffs_latch row 18, 21 and 23 (CI run of 512f3a9). The
+charging node still breaks before it makes in all 27 hand-offs at every
+corner (steering_break), the period is unchanged and no token is lost,
+because the no-token detector is starved and takes microseconds to
+answer. The starved latch with designed capacitance on its regenerating
+nodes (architecture, section 3.3) is the fix, and it is not built yet.
+
+11.5 Idle and start-up benches. Without the 50 fF the idle bench's own
+operating point failed at tt. It now starts from the ring's start state
+(benches/ring_start.inc) with an ammeter in each block's supply, and reads
+5.97 nA at tt, 5.08 nA at ss_cold and 68.1 nA at ff_hot (CI run of
+512f3a9), the first figures of that bench that the circuit state
+explains. In the startup bench tick no longer falls between the pulse of
+the supply ramp and the por's token, so it is high from 5 µs on, and the
+bench found three rising edges after the ramp where it needs four. The
+por's token is the first start, so a tick that is high at the end of the
+ramp now starts the count there (1d68b16). The bench at tt then reads
+periods of 41.1 ms, 17.4 ms and 15.73 ms against a steady 10.22 ms, 53.9 %
+on the third (`signoff sim signoff/spantick.toml startup --corner tt` on
+1d68b16). At ff_hot the start-up run
+stopped at hand-offs with all three step limits.

@@ -453,4 +453,9 @@ circuit and around the model. The table below lists what that showed.
        figure the trim search's first prediction takes, is not changed yet.
      - model (model_agreement at every corner); listed in signoff/pending
        (stage_ramp_charge_dump)
-
+   * - L6
+     - 50 fF of cshunt on every node hid a 5.4 % model error and made the
+       trimmed codes about 5 % fast.
+     - serious
+     - 1 fF on every node, its effect judged (design note 11).
+     - model (node_shunt_effect)

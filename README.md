@@ -54,45 +54,59 @@ The top level, spice/spantick.sp, has the following ports.
 ## 3. Results
 
 The figures below were taken by `signoff run signoff/spantick.toml` in the
-CI run of commit ea7dc44 (`.ci/run` on a clean clone, 8 cores, 3,462 s in
-all, exit 0, both configurations SIGNOFF OPEN). The ring, trim, model
-and ref_start figures are transistor runs on the drawn core's extraction
-(the stages, por and driver as schematics), and every whole-circuit run
-includes trim_seq's placed netlist. The model row compares spantick_va
-with that extraction, the logic bench runs trim_seq's RTL around the
-model, and logic_flow reads the placed netlist. A dash marks a corner
-where the run stopped or gave no value. Every row at each corner, with its
-source netlist, is in section 6 of the datasheet, and every unmet row, with
-its reason, in signoff/pending.
+CI run of commit 512f3a9 (`.ci/run` on a clean clone, 8 cores, about
+5,300 s in all). That run ended with exit 2, because the
+node_shunt_effect row at ss_cold was not yet listed in signoff/pending.
+The ring, trim, model and ref_start figures are transistor runs on the
+drawn core's extraction (the stages, por and driver as schematics), and
+every whole-circuit run includes trim_seq's placed netlist. The model row
+compares spantick_va with that extraction, the logic bench runs
+trim_seq's RTL around the model, and logic_flow reads the placed netlist.
+A dash marks a corner where the run stopped or gave no value. Every row at
+each corner, with its source netlist, is in section 6 of the datasheet,
+and every unmet row, with its reason, in signoff/pending.
+
+The whole-circuit runs (ring, trim, model, handoff, recovery, zero_word,
+startup, idle) and the stage ramp put 1 fF from every node to ground
+(ngspice's cshunt) and run with trtol=1 and chgtol=1e-16, because without
+it runs at ff_hot and at 70 °C stop at hand-offs. Their periods, codes and
+supply currents hold with that setting. The model bench shows what it
+moves the period by at the default code: 0.090 % at tt, 0.199 % at
+ss_cold and 0.067 % at ff_hot (node_shunt_effect, listed at ss_cold).
 
 | Figure                                        | tt     | ss_cold | ff_hot | Limit       | Bench       |
 |-----------------------------------------------|--------|---------|--------|-------------|-------------|
-| Period at the default code 128/128 (ms)       | 10.27  | -       | 6.85   | 5 to 20     | ring        |
-| Period after trim, 27 C, 1.2 V (ms)           | 10.01  | -       | 9.99   | 9.9 to 10.1 | trim        |
-| Trimmed codes PTAT / CTAT                     | 151/118 | -      | 111/123 |            | trim        |
-| Period over 0 C to 70 C after trim (%)        | 3.23   | -       | 23.5   | 4           | trim        |
-| Period from 1.1 V to 1.3 V (%)                | 0.44   |         |        | 2 (tt)      | trim        |
-| Supply current after trim, with trim_seq (nA) | 7.69   |         | 20.1   | 8 (tt)      | trim        |
-| Largest one-LSB step (%)                      | 0.60   | -       | 0.76   | 1.5         | trim        |
-| Code headroom (%)                             | 68.9   | -       | 107.3  | 24          | trim        |
-| Model period against the transistors (%)      | 0.002  | 0.033   | 0.94   | 3           | model       |
+| Period at the default code 128/128 (ms)       | 9.739  | 8.531   | 6.471  | 5 to 20     | ring        |
+| Period after trim, 27 C, 1.2 V (ms)           | 9.995  | -       | 9.990  | 9.9 to 10.1 | trim        |
+| Trimmed codes PTAT / CTAT                     | 139/115 | -      | 71/184 |             | trim        |
+| Period over 0 C to 70 C after trim (%)        | 2.22   | -       | 18.3   | 4           | trim        |
+| Period from 1.1 V to 1.3 V (%)                | 0.072  |         |        | 2 (tt)      | trim        |
+| Supply current after trim, with trim_seq (nA) | 6.19   |         | 16.4   | 8 (tt)      | trim        |
+| Largest one-LSB step (%)                      | 0.63   | -       | 0.81   | 1.5         | trim        |
+| Code headroom (%)                             | 83.5   | -       | 38.6   | 24          | trim        |
+| Model period against the transistors (%)      | 0.55   | 0.64    | 1.43   | 3           | model       |
+| Period change from 1 fF more on every node (%) | 0.090 | 0.199   | 0.067  | 0.1         | model       |
 | Reference settling after a 10 us ramp (ms)    | 2.02   | 24.8    | 1.36   | 5           | ref_start   |
 | Logic bench failures                          | 0      |         |        | 0           | logic_bench |
 | Unknown outputs after reset                   | 0      |         |        | 0           | logic_reset |
 | trim_seq violations, setup / hold slack (ns)  | 0, 599.2 / 0.036 |  |     | 0, 0 / 0    | logic_flow  |
 | trim_seq leakage, every placed instance (nA)  | 0.78   |         |        | 1.3         | logic_flow  |
 
+The trimmed codes are those that the trim search found on the simulated
+circuit. The codes of a part come from the trim procedure of section 7 of
+the datasheet, and the published codes must not be loaded in their place.
+
 The zero-word run (pins at zero for two periods after por, then the word
-155/115) read no failed check at tt, with the first period under the new
-word at 9.02 ms and the next at 9.97 ms. At ff_hot the bench of ea7dc44
-counted two failures, because the word arrived in a later period there
-than its checks assumed. The checks now count from the first start of
-stage 1 after the word (a589ac6), and a run of that bench at ff_hot alone
-read no failure (`signoff sim signoff/spantick.toml zero_word --corner
-ff_hot`). The startup figure (49.1 % at tt) comes from a run with 50 fF on
-every node and is not judged as met. At ss_cold the whole-circuit runs stop
-with "timestep too small" at a hand-off, and the trim search needs codes
-beyond 255 there (design note 7.1).
+155/115) read no failed check at any corner. At tt the first period under
+the new word ran 8.88 ms and the later ones 9.45 ms (code_settling in
+signoff/pending). The startup bench gave no value in that run. At tt it
+found three rising edges of tick after the supply ramp, because tick is
+already high when the ramp ends, and its count now starts there
+(1d68b16). With that count the bench reads 53.9 % on the third period at
+tt (limit 10 %, `signoff sim signoff/spantick.toml startup --corner tt`
+on 1d68b16). At ff_hot the start-up run stopped at a
+hand-off, and at ss_cold the trim search needs codes beyond 255 (design
+note 7.1).
 
 The drawn bias core is judged by signoff/spantick_bias.toml on its
 extraction in the same CI run: DRC 0 errors, LVS match, the layout fault
@@ -156,7 +170,7 @@ The sources are laid out as follows.
 | signoff/   | sign-off configurations, the locked limits and the pending list |
 | doc/       | datasheet, design review table, design notes and plot generators |
 
-The figure below shows tick and the charging node over one period at tt, from the last ring run of the trim search in the CI run of commit 9c9f4bf, on the schematic of the bias core before the extraction replaced it (generated by doc/plot_ring.py).
+The figure below shows tick and the charging node over one period at tt, from the last ring run of the trim search (codes 139/115) in the CI run of commit 512f3a9, on the extracted bias core with 1 fF on every node (generated by doc/plot_ring.py).
 
 ![tick and cn at tt](doc/ring_tt.png)
 
