@@ -46,9 +46,9 @@ cready ready 0 50f
 save v(tick) v(vdd) v(xtop.cn) i(vdd) v(xtop.xbias.xptat_xbit7_drain) v(xtop.xbias.xctata_xbit7_drain)
 
 * A run that a hand-off stops with "timestep too small" is repeated with a
-* shorter step limit. Whether a
-* hand-off converges with the kit's PSP model rests on rounding. The post
-* script adds up the time points and CPU seconds of every attempt.
+* shorter step limit. Whether a hand-off converges with the kit's PSP model
+* rests on rounding. The post script adds up the time points and CPU
+* seconds of every attempt.
 set done = 0
 set attempts = 0
 foreach limit 20u 5u 2u

@@ -85,7 +85,7 @@ ss_cold and 0.067 % at ff_hot (node_shunt_effect, listed at ss_cold).
 | Largest one-LSB step (%)                      | 0.63   | -       | 0.81   | 1.5         | trim        |
 | Code headroom (%)                             | 83.5   | -       | 38.6   | 24          | trim        |
 | Model period against the transistors (%)      | 0.55   | 0.64    | 1.43   | 3           | model       |
-| Period change from 1 fF more on every node (%) | 0.090 | 0.199   | 0.067  | 0.1         | model       |
+| Period change, 1 fF more on every node (%)    | 0.090  | 0.199   | 0.067  | 0.1         | model       |
 | Reference settling after a 10 us ramp (ms)    | 2.02   | 24.8    | 1.36   | 5           | ref_start   |
 | Logic bench failures                          | 0      |         |        | 0           | logic_bench |
 | Unknown outputs after reset                   | 0      |         |        | 0           | logic_reset |
